@@ -1,0 +1,38 @@
+* ---------------------------------------------------------------------------
+* path_stimulus.spice  drive and load of the whole-path benches
+* ---------------------------------------------------------------------------
+* The including deck sets fbb, the baseband tone in Hz.
+
+.include ../circuit/dapix.spice
+
+.param flo   = 2.44e9
+.param tlo   = {1/flo}
+.param edge  = 75p
+.param bbcm  = 0.9
+.param bbpk  = 0.125
+
+* Supply
+vsup  vsupply 0  {vdd}
+rsup  vsupply vdd 0.1
+
+* LO: trapezoid, 0.3 V per side about 0 V, 60 ps 10-90 %, 50 ohm per side
+vlop  lop_src 0  pulse(-0.3 0.3 0 {edge} {edge} {tlo/2-edge} {tlo})
+vlon  lon_src 0  pulse(0.3 -0.3 0 {edge} {edge} {tlo/2-edge} {tlo})
+rlop  lop_src lo_p 50
+rlon  lon_src lo_n 50
+
+* Baseband: I = cos, Q = sin, 250 mV peak differential, 50 ohm per side
+vbip  bip_src 0  sin({bbcm} {bbpk}  {fbb} 0 0 90)
+vbin  bin_src 0  sin({bbcm} {-bbpk} {fbb} 0 0 90)
+vbqp  bqp_src 0  sin({bbcm} {bbpk}  {fbb} 0 0 0)
+vbqn  bqn_src 0  sin({bbcm} {-bbpk} {fbb} 0 0 0)
+rbip  bip_src bbi_p 50
+rbin  bin_src bbi_n 50
+rbqp  bqp_src bbq_p 50
+rbqn  bqn_src bbq_n 50
+
+* Load: the power amplifier's 100 ohm differential input, 50 ohm per pin
+rlp   rf_p 0 50
+rln   rf_n 0 50
+
+xdut  vdd 0 lo_p lo_n bbi_p bbi_n bbq_p bbq_n rf_p rf_n dapix

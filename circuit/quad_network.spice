@@ -1,0 +1,35 @@
+* ---------------------------------------------------------------------------
+* quad_network.spice  RC-CR quadrature network, unit devices
+* ---------------------------------------------------------------------------
+
+* Each R is two 1 kohm units in parallel and each C two units in parallel,
+* eight of each in all, so the array can be drawn common-centroid.
+.subckt quad_network IN_P IN_N VCM LP_P LP_N HP_P HP_N VSS
++ lunit=3.13 cunit=5.56
+
+* ------------------------------ low-pass (I) -------------------------------
+Xr_lp_p1 IN_P LP_P VSS sky130_fd_pr__res_high_po w=1.41 l={lunit}
+Xr_lp_p2 IN_P LP_P VSS sky130_fd_pr__res_high_po w=1.41 l={lunit}
+Xc_lp_p1 VCM  LP_P     sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
+Xc_lp_p2 VCM  LP_P     sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
+Xr_lp_n1 IN_N LP_N VSS sky130_fd_pr__res_high_po w=1.41 l={lunit}
+Xr_lp_n2 IN_N LP_N VSS sky130_fd_pr__res_high_po w=1.41 l={lunit}
+Xc_lp_n1 VCM  LP_N     sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
+Xc_lp_n2 VCM  LP_N     sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
+
+* ------------------------------ high-pass (Q) ------------------------------
+Xc_hp_p1 IN_P HP_P     sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
+Xc_hp_p2 IN_P HP_P     sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
+Xr_hp_p1 HP_P VCM  VSS sky130_fd_pr__res_high_po w=1.41 l={lunit}
+Xr_hp_p2 HP_P VCM  VSS sky130_fd_pr__res_high_po w=1.41 l={lunit}
+Xc_hp_n1 IN_N HP_N     sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
+Xc_hp_n2 IN_N HP_N     sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
+Xr_hp_n1 HP_N VCM  VSS sky130_fd_pr__res_high_po w=1.41 l={lunit}
+Xr_hp_n2 HP_N VCM  VSS sky130_fd_pr__res_high_po w=1.41 l={lunit}
+
+* ------------------------------ wire estimates -----------------------------
+Cwire_lp_p LP_P VSS 4f
+Cwire_lp_n LP_N VSS 4f
+Cwire_hp_p HP_P VSS 4f
+Cwire_hp_n HP_N VSS 4f
+.ends quad_network

@@ -1,0 +1,29 @@
+* ---------------------------------------------------------------------------
+* tank.spice  mixer load, MIM tuning and poly shunt
+* ---------------------------------------------------------------------------
+
+.subckt tank VDD VSS OUT_P OUT_N
+
+* ------------------------------- tuning -----------------------------------
+
+* Tunes the 2 nH coils to 2.44 GHz together with the switch drains, the
+* driver input and the coil substrate capacitance (about 0.3 pF per side).
+* Each side goes to VDD rather than across the pair, so that the 4fLO
+* common mode left by the I and Q switch quads is shorted before it reaches
+* the driver. VDD also keeps the capacitor voltage at the tank swing.
+XCTP  OUT_P VDD           sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6   $ 1.8 pF
+XCTN  OUT_N VDD           sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6   $ 1.8 pF
+
+* ------------------------------- loss -------------------------------------
+
+* Shunt sized with the coil loss and the driver bias resistors for a loaded
+* Q of about 4.5, so a 4 % MIM shift costs under 0.3 dB. The body goes to
+* VDD because both ends sit at VDD and swing about it.
+XRSH  OUT_P OUT_N VDD     sky130_fd_pr__res_high_po w=5.73 l=7.0     $ 463 ohm differential
+
+* ----------------------------- wire estimates ------------------------------
+
+CWTP  OUT_P VSS 10f       $ wire estimate, 100 um
+CWTN  OUT_N VSS 10f       $ wire estimate, 100 um
+
+.ends tank
