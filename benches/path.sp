@@ -13,12 +13,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(rf_p) v(rf_n) i(vsup) DRAIN_PROBES
+save v(rf_p) v(rf_n) i(vsup) @m.xdut.xdrv.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xdrv.xm4.msky130_fd_pr__nfet_01v8[id]
 tran 1p 140.5n 39n 2p
 let rf      = v(rf_p) - v(rf_n)
 let isupply = -i(vsup)
-let drain_p = DRAIN_P
-let drain_n = DRAIN_N
+let drain_p = @m.xdut.xdrv.xm3.msky130_fd_pr__nfet_01v8[id]
+let drain_n = @m.xdut.xdrv.xm4.msky130_fd_pr__nfet_01v8[id]
 wrdata path.txt rf isupply drain_p drain_n
 .endc
 .end

@@ -4,6 +4,7 @@
 * The including deck sets fbb, the baseband tone in Hz.
 
 .include ../circuit/dapix.spice
+.include lo_source.spice
 
 .param flo   = 2.44e9
 .param tlo   = {1/flo}
@@ -15,11 +16,8 @@
 vsup  vsupply 0  {vdd}
 rsup  vsupply vdd 0.1
 
-* LO: trapezoid, 0.3 V per side about 0 V, 60 ps 10-90 %, 50 ohm per side
-vlop  lop_src 0  pulse(-0.3 0.3 0 {edge} {edge} {tlo/2-edge} {tlo})
-vlon  lon_src 0  pulse(0.3 -0.3 0 {edge} {edge} {tlo/2-edge} {tlo})
-rlop  lop_src lo_p 50
-rlon  lon_src lo_n 50
+* LO
+xlo   lo_p lo_n lo_source flo={flo} edge={edge}
 
 * Baseband: I = cos, Q = sin, 250 mV peak differential, 50 ohm per side
 vbip  bip_src 0  sin({bbcm} {bbpk}  {fbb} 0 0 90)

@@ -1,9 +1,11 @@
 * ---------------------------------------------------------------------------
-* quad_network.spice  RC-CR quadrature network, unit devices
+* quad_network.spice  RC-CR quadrature network from unit devices
 * ---------------------------------------------------------------------------
 
-* Each R is two 1 kohm units in parallel and each C two units in parallel,
-* eight of each in all, so the array can be drawn common-centroid.
+* Every R is two 1 kohm units in parallel and every C two 65.2 fF units in
+* parallel, so RC = 500 ohm x 130.4 fF = 65.2 ps. The common-centroid array
+* holds all eight units of each kind. Equal limiter loads on LP and HP leave
+* the 90 degrees and the tt amplitude balance untouched.
 .subckt quad_network IN_P IN_N VCM LP_P LP_N HP_P HP_N VSS
 + lunit=3.13 cunit=5.56
 
@@ -27,7 +29,7 @@ Xc_hp_n2 IN_N HP_N     sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
 Xr_hp_n1 HP_N VCM  VSS sky130_fd_pr__res_high_po w=1.41 l={lunit}
 Xr_hp_n2 HP_N VCM  VSS sky130_fd_pr__res_high_po w=1.41 l={lunit}
 
-* ------------------------------ wire estimates -----------------------------
+* ------------------------------ wire estimates (0.1 fF/um) -----------------
 Cwire_lp_p LP_P VSS 4f
 Cwire_lp_n LP_N VSS 4f
 Cwire_hp_p HP_P VSS 4f

@@ -16,9 +16,10 @@ XCTN  OUT_N VDD           sky130_fd_pr__cap_mim_m3_1 w=29.6 l=29.6   $ 1.8 pF
 
 * ------------------------------- loss -------------------------------------
 
-* Shunt sized with the coil loss and the driver bias resistors for a loaded
-* Q of about 4.5, so a 4 % MIM shift costs under 0.3 dB. The body goes to
-* VDD because both ends sit at VDD and swing about it.
+* Together with the coil loss and the driver bias resistors the shunt sets
+* a loaded Q of 3.7 (3.2 to 4.1 over the corners), so the MIM corner moves
+* the gain by a few tenths of a dB. The body goes to VDD because both ends
+* sit at VDD and swing about it.
 XRSH  OUT_P OUT_N VDD     sky130_fd_pr__res_high_po w=5.73 l=7.0     $ 463 ohm differential
 
 * ----------------------------- wire estimates ------------------------------

@@ -1,0 +1,95 @@
+# ---------------------------------------------------------------------------
+# core_post.py  quadrature figures of the LO core bench
+# ---------------------------------------------------------------------------
+"""Quadrature error and I/Q amplitude ratio at the limiter-2 outputs.
+
+The fundamentals come from the exact single-bin integral of dapix.coherent
+over whole LO cycles. The crossing figure takes the phase of every zero
+crossing, rising and falling, as a unit vector and averages those, so that
+a swapped pair reads 180 degrees and never cancels to zero.
+"""
+
+import argparse
+import cmath
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from dapix import coherent
+
+F_LO = 2.44e9
+COLUMNS = ("loi", "loq", "icore")
+
+
+def wrap_deg(angle):
+    """Angle in degrees folded into (-180, 180]."""
+    folded = math.fmod(angle + 180.0, 360.0)
+    if folded <= 0:
+        folded += 360.0
+    return folded - 180.0
+
+
+def crossing_phase(time, value, f_lo, start, stop):
+    """Mean phase of the fundamental implied by the zero crossings, radians."""
+    inside = (time >= start) & (time <= stop)
+    t = time[inside]
+    v = value[inside]
+    now, later = v[:-1], v[1:]
+    rising = (now < 0) & (later >= 0)
+    falling = (now >= 0) & (later < 0)
+    edges = rising | falling
+    if rising.sum() < 2 or falling.sum() < 2:
+        raise coherent.RecordError("fewer than two rising and two falling crossings")
+    fraction = now[edges] / (now[edges] - later[edges])
+    when = t[:-1][edges] + fraction * (t[1:][edges] - t[:-1][edges])
+    # cos(w t + theta) rises through zero at w t + theta = -pi/2, falls at +pi/2
+    offset = np.where(rising[edges], -math.pi / 2, math.pi / 2)
+    theta = offset - 2 * math.pi * f_lo * when
+    return cmath.phase(np.mean(np.exp(1j * theta)))
+
+
+def figures(record, f_lo=F_LO, start_cycles=12, cycles=20):
+    time, waves = coherent.read_wrdata(record, COLUMNS)
+    start = start_cycles / f_lo
+    start, stop = coherent.window(time, f_lo, f_lo, start, cycles)
+    loi = coherent.phasor(time, waves["loi"], f_lo, start, stop)
+    loq = coherent.phasor(time, waves["loq"], f_lo, start, stop)
+    if abs(loi) == 0 or abs(loq) == 0:
+        raise coherent.RecordError("an LO output carries no fundamental")
+    crossing_i = crossing_phase(time, waves["loi"], f_lo, start, stop)
+    crossing_q = crossing_phase(time, waves["loq"], f_lo, start, stop)
+    return {
+        "quad_error_deg": wrap_deg(math.degrees(cmath.phase(loq / loi)) - 90),
+        "quad_error_crossing_deg": wrap_deg(math.degrees(crossing_q - crossing_i) - 90),
+        "iq_ratio_db": coherent.db(abs(loq) / abs(loi)),
+        "loi_amp_v": abs(loi),
+        "loq_amp_v": abs(loq),
+        "core_current_ma": 1e3 * coherent.mean(time, waves["icore"], start, stop),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("record", nargs="?")
+    options = parser.parse_args(argv)
+    record = options.record
+    if record is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise SystemExit("core_post: neither a record nor SIGNOFF_DIR is given")
+        record = pathlib.Path(folder) / "core.txt"
+    try:
+        result = figures(record)
+    except coherent.RecordError as error:
+        print(f"core_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
