@@ -56,7 +56,8 @@ listed in ``signoff/pending``.
      - major
      - Output L-match presenting 300 to 400 ohm differential at the drains,
        swing held under 0.6 of the half-tail.
-     - path bench figure drain_swing_share. The model's AM-AM input is open.
+     - project row driver_drain_swing on the path bench (unmet at ss_cold,
+       listed). The model's AM-AM input is open.
    * - 4
      - One floating tank coil gives the Gilbert cells no supply current.
      - major

@@ -52,3 +52,100 @@ under ``ngspice -b``, and a netlist ``.meas ... param=`` line printed
 "failed" on its second evaluation, so a working circuit gave no figure. Every
 deck runs its analysis from the control section alone, and figures are
 computed there or by a post script.
+
+3 LO core
+=========
+
+3.1 AC coupling step from a pulse LO (core, tt)
+-----------------------------------------------
+
+A pulse source holds its first level at the operating point, so the AC
+coupling had a 0.6 V differential step to settle. This left 28 mV of DC on
+the I path, and the rising and falling crossing errors differed by 3.8
+degrees. The bench LO is a trapezoid that starts mid-edge at 0 V
+(benches/lo_source.spice), used by every bench with an LO.
+
+3.2 Limiter AM-to-PM over the RC corners (core, ss_cold and ff_hot)
+-------------------------------------------------------------------
+
+The RC corner gives I and Q limiter inputs that differ by up to 2.4 dB, and
+the limiters turned this into 0.9 degree of quadrature error and up to
+0.27 dB of amplitude error. The pair charges the tail node at 2fLO, and the
+charging current depends on the input amplitude. The tails are now narrow
+2 um units, stage 1 has a 656 ohm load to drive stage 2 harder, and stage 2
+has 10 fF of MIM neutralization from each input to its own-side output.
+Neutralization in stage 1 made its AM-to-PM worse, and feedforward
+capacitors in stage 1 gave the network an amplitude-dependent load, so both
+were dropped.
+
+3.3 LO match peaking at 1.95 GHz (core, tt)
+-------------------------------------------
+
+The first match (8 nH, 0.2 pF at the pin) peaked at 1.95 GHz, and a
+resonance near 14 GHz left the fifth harmonic only 17 dB down. The match is
+now 0.98 pF at the pin with 7 nH, which puts the fifth and seventh harmonics
+27 dB down.
+
+3.4 Tail current short of the unit ratio (core, tt)
+---------------------------------------------------
+
+The tails delivered 6 % less than their unit ratio, because each runs at a
+lower drain voltage than the diode. The stages use 21 and 32 units in place
+of 20 and 30.
+
+3.5 Stage-2 tail headroom at ss_cold (core, ss_cold)
+----------------------------------------------------
+
+The stage-2 tail sat at 0.24 V with V_CM at 0.72 VDD. V_CM is now 0.76 VDD.
+The tail still sits at only 0.28 V there.
+
+3.6 Swapped pair read as zero error (core post, synthetic record)
+-----------------------------------------------------------------
+
+Averaging the rising and falling crossing errors as plain numbers turned a
+swapped I/Q pair into 0 degrees. The crossings are averaged as unit vectors,
+and tests/test_core_post.py holds the swapped case.
+
+4 Mixer, tank and driver
+========================
+
+4.1 Drain swing over budget in the first cut (back-end design bench, tt)
+------------------------------------------------------------------------
+
+The first cut gave a swing share of 0.77 at +3.9 dB. The Q = 10 coil took
+about 25 % of the drain power, and a 4fLO common mode added to the peak
+current. The transformed load was raised to about 415 ohm per side and the
+tank capacitors were moved.
+
+4.2 Common mode at 4fLO on the tank (back-end design bench, tt)
+---------------------------------------------------------------
+
+The I and Q switch quads left 43 mV of 4fLO common mode on the tank, because
+its MIM sat across the pair. Each side now has its own 1.8 pF to VDD.
+
+4.3 Mirror currents short (back-end design bench, tt)
+-----------------------------------------------------
+
+The driver gave 7.5 mA and each mixer 1.88 mA, from channel-length
+modulation at the low tail drain voltage. The mirror ratios are 171 for the
+driver and 21 for the mixer.
+
+4.4 Counter-intermodulation at ss_cold (back-end design bench, ss_cold)
+-----------------------------------------------------------------------
+
+The fLO - 3fBB term reached -40.2 dBc at ss_cold, with the mixer tails in
+triode down to 0.08 V. The pair was widened from 480 to 720 um and the tails
+from 320 to 640 um, which gave -50 dBc at tt and -43.4 dBc at ss_cold.
+
+4.5 Junctions over 1.98 V at ff_hot (back-end design bench, ff_hot)
+-------------------------------------------------------------------
+
+The series MIM of the output match would have seen about 2.6 V, and the
+driver cascodes and mixer switches more than 1.98 V against a bulk at VSS.
+The series capacitor is split with a VDD/2 midpoint divider, the cascode and
+switch bulks are tied to their sources, the cascode gates go to VDD, and the
+poly resistor bodies sit at VDD where their ends do.
+
+The back-end runs in this section used a design bench that drove the mixer
+LO ports from trapezoid sources standing in for the limiters. That bench is
+not kept. The path bench covers the same blocks on the real LO core.
