@@ -9,16 +9,13 @@ crossing, rising and falling, as a unit vector and averages those, so that
 a swapped pair reads 180 degrees and never cancels to zero.
 """
 
-import argparse
 import cmath
 import math
-import os
-import pathlib
 import sys
 
 import numpy as np
 
-from dapix import coherent
+from dapix import coherent, post
 
 F_LO = 2.44e9
 COLUMNS = ("loi", "loq", "icore")
@@ -72,23 +69,7 @@ def figures(record, f_lo=F_LO, start_cycles=12, cycles=20):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("record", nargs="?")
-    options = parser.parse_args(argv)
-    record = options.record
-    if record is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise SystemExit("core_post: neither a record nor SIGNOFF_DIR is given")
-        record = pathlib.Path(folder) / "core.txt"
-    try:
-        result = figures(record)
-    except coherent.RecordError as error:
-        print(f"core_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.record_main("core_post", "core.txt", figures, argv)
 
 
 if __name__ == "__main__":

@@ -9,11 +9,9 @@ The record is $SIGNOFF_DIR/path.txt (or --record).
 """
 
 import argparse
-import os
-import pathlib
 import sys
 
-from dapix import coherent
+from dapix import coherent, post
 
 F_LO = 2.44e9
 BASEBAND_PEAK = 0.25
@@ -41,21 +39,10 @@ def main(argv=None):
     parser.add_argument("--baseband-peak", type=float, default=BASEBAND_PEAK)
     options = parser.parse_args(argv)
 
-    record = options.record
-    if record is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise SystemExit("path_post: neither --record nor SIGNOFF_DIR is set")
-        record = pathlib.Path(folder) / "path.txt"
-    try:
-        result = figures(record, options.f_lo, options.f_bb, options.start,
-                         options.periods, options.baseband_peak)
-    except coherent.RecordError as error:
-        print(f"path_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    record = post.record_path(options.record, "path.txt", "path_post")
+    return post.report("path_post", lambda: figures(
+        record, options.f_lo, options.f_bb, options.start, options.periods,
+        options.baseband_peak))
 
 
 if __name__ == "__main__":

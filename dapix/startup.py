@@ -11,14 +11,11 @@ current. A bias that never gets within the band, or leaves it again at the
 end, settles at the end of the record, which fails the row.
 """
 
-import argparse
-import os
-import pathlib
 import sys
 
 import numpy as np
 
-from dapix import coherent
+from dapix import coherent, post
 
 BAND = 0.02
 COLUMNS = ("iunder", "iheld")
@@ -45,26 +42,16 @@ def settle_time(time, under_test, held, band=BAND):
     return float(crossing - time[0]), True
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("record", nargs="?")
-    options = parser.parse_args(argv)
-    record = options.record
-    if record is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise SystemExit("startup: neither a record nor SIGNOFF_DIR is given")
-        record = pathlib.Path(folder) / "startup.txt"
-    try:
-        time, waves = coherent.read_wrdata(record, COLUMNS)
-        seconds, settled = settle_time(time, waves["iunder"], waves["iheld"])
-    except coherent.RecordError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
+def figures(record):
+    time, waves = coherent.read_wrdata(record, COLUMNS)
+    seconds, settled = settle_time(time, waves["iunder"], waves["iheld"])
     if not settled:
         print("startup: the bias under test is outside the 2 % band at the end of the record")
-    print(f"settle_us = {seconds * 1e6:.6g}")
-    return 0
+    return {"settle_us": seconds * 1e6}
+
+
+def main(argv=None):
+    return post.record_main("startup", "startup.txt", figures, argv)
 
 
 if __name__ == "__main__":
