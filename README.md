@@ -89,7 +89,8 @@ measured run at tt on one thread, given below.
 | startup | bias from a 1 us supply ramp, 10 us | 2.1 s |
 | bias_loop | constant-gm loop gain, .ac | 1.3 s |
 
-The whole `signoff run signoff/dapix.toml` took 84 s on 8 cores.
+The whole `signoff run signoff/dapix.toml` took 84 s on 8 cores, and `.ci/run`
+in a clean clone with an empty HOME took 1 min 42 s on 2026-12-20.
 
 ## Layout of the repository
 
