@@ -31,7 +31,11 @@ xl_drv   drv   drv   0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 p
 
 .control
 set num_threads=1
-save pg pgx
+save pg pgx lo
+op
+let diode_v = v(lo)
+echo "diode_v = $&diode_v"
+set diode_volts = $&diode_v
 ac dec 20 1k 100g
 
 * return ratio of the positive loop
@@ -40,7 +44,11 @@ let loop_db      = db(loop)
 let loop_gain_db = vecmax(loop_db)
 let loop_dc_db   = loop_db[0]
 let loop_dc_deg  = 180/pi*cph(loop)[0]
-echo "loop_gain_db = $&loop_gain_db"
+* A dead bias has no loop gain at all, so the figure is given only where
+* the output diode is biased (about 0.7 V when running).
+if $diode_volts > 0.4
+  echo "loop_gain_db = $&loop_gain_db"
+end
 echo "loop_dc_db = $&loop_dc_db"
 echo "loop_dc_deg = $&loop_dc_deg"
 .endc

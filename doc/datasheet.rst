@@ -252,7 +252,10 @@ The output noise is an estimate. ngspice has no periodic noise analysis, so
 the noise bench builds the path from its blocks with both stage-2 limiters
 held hard to one side and runs .noise at fLO + 40 MHz. The LO input network
 and limiter stage 1 are left out of that estimate, and the bench's own 50 ohm
-loads are noiseless.
+loads are noiseless. A quiet output can also mean a dead path, so the bench
+gives its figure only where the small-signal gain from BBI_P to the output is
+above -10 dB (+5.5 dB at tt). The loop-gain bench likewise gives its figure
+only where the bias carries current.
 
 6 Measurement
 =============
