@@ -6,9 +6,9 @@ PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all gmid path plots test bench clean
+.PHONY: all gmid gds path plots test bench crossings clean
 
-all: gmid
+all: gmid gds
 
 # gm/ID tables
 gmid:
@@ -16,6 +16,11 @@ gmid:
 	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/gmid/models.spice
 	cd benches && ngspice -b gmid.sp > ../build/gmid/gmid.log 2>&1
 	$(PYTHON) -m dapix.gmid build/gmid
+
+# Layout of the LO core
+gds:
+	mkdir -p build/gds
+	$(PYTHON) layout/lo_core.py build/gds/lo_core.gds
 
 # Main job: the whole path at typical
 path:
@@ -44,6 +49,11 @@ test:
 	done; \
 	echo "== signoff/pending"; cat signoff/pending || status=1; \
 	exit $$status
+
+# Crossing runs outside CI, recorded in doc/crossings.rst
+crossings:
+	$(PYTHON) -m dapix.crossings run
+	$(PYTHON) -m dapix.crossings report doc/crossings.rst
 
 clean:
 	rm -rf build

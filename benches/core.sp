@@ -12,6 +12,7 @@ core bench: lo_core with the bench LO, loaded by the two mixers
 .param flo   = 2.44e9
 .param tlo   = {1/flo}
 .param tedge = 75p
+.param losine = 0
 .param lser  = 7n
 .param ltrap = 1.16n
 
@@ -26,7 +27,7 @@ xbias   vdd 0 ib ibmi ibmq ibdrv bias
 xdrvdio ibdrv ibdrv 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * ------------------------------ LO source ----------------------------------
-xlo  lop lon lo_source flo={flo} edge={tedge}
+xlo  lop lon lo_source flo={flo} edge={tedge} sine={losine}
 
 * ------------------------------ LO coils -----------------------------------
 xser_p  lop lcp 0 coil l={lser}

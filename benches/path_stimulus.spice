@@ -9,6 +9,7 @@
 .param flo   = 2.44e9
 .param tlo   = {1/flo}
 .param edge  = 75p
+.param losine = 0
 .param bbcm  = 0.9
 .param bbpk  = 0.125
 
@@ -17,7 +18,7 @@ vsup  vsupply 0  {vdd}
 rsup  vsupply vdd 0.1
 
 * LO
-xlo   lo_p lo_n lo_source flo={flo} edge={edge}
+xlo   lo_p lo_n lo_source flo={flo} edge={edge} sine={losine}
 
 * Baseband: I = cos, Q = sin, 250 mV peak differential, 50 ohm per side
 vbip  bip_src 0  sin({bbcm} {bbpk}  {fbb} 0 0 90)

@@ -9,7 +9,12 @@ startup.sp  bias start-up from a 1 us supply ramp
 * Bias under test, ramped supply
 * ===========================================================================
 
-vramp    ramp    0       pwl(0 0 1u {vdd})
+* tramp is the supply ramp. Crossing runs move it to 10 ns and 1 ms, and the
+* record and its step scale with it.
+.param tramp = 1u
+.csparam tstop = {tramp + 9u}
+.csparam tmax  = {max(2n, tramp/5000)}
+vramp    ramp    0       pwl(0 0 {tramp} {vdd})
 rramp    ramp    vdd_ut  0.1
 xut      vdd_ut  0       ut_lo ut_mxi ut_mxq ut_drv bias
 
@@ -46,7 +51,7 @@ xh_l4    h_drv   h_drv   0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2
 .control
 set num_threads=1
 save vsut#branch vsh#branch
-tran 2n 10u 0 2n
+tran $&tmax $&tstop 0 $&tmax
 
 * design current and record for dapix.startup
 let iunder = i(vsut)
