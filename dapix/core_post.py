@@ -11,14 +11,16 @@ a swapped pair reads 180 degrees and never cancels to zero.
 
 import cmath
 import math
+import pathlib
 import sys
 
 import numpy as np
 
-from dapix import coherent, post
+from dapix import coherent, netlist, post
 
 F_LO = 2.44e9
 COLUMNS = ("loi", "loq", "icore")
+NETWORK_OUTPUTS = ("ilim_p", "qlim_p", "ilim_n", "qlim_n")
 
 
 def wrap_deg(angle):
@@ -68,8 +70,31 @@ def figures(record, f_lo=F_LO, start_cycles=12, cycles=20):
     }
 
 
+def network_capacitance(cells):
+    """Plain capacitance on the network's low-pass and high-pass outputs, fF.
+
+    cells is the cell netlist that the bench ran (cells.spice in its run
+    folder): the schematic's wire estimates, or the extracted core's
+    parasitics. The differences are high-pass less low-pass, per side.
+    """
+    subcircuits, _ = netlist.parse(netlist.logical_lines(cells))
+    totals = netlist.capacitance(subcircuits, "lo_core", NETWORK_OUTPUTS)
+    femto = {net: 1e15 * farads for net, farads in totals.items()}
+    result = {f"cap_{net}_ff": femto[net] for net in NETWORK_OUTPUTS}
+    result["cap_diff_p_ff"] = femto["qlim_p"] - femto["ilim_p"]
+    result["cap_diff_n_ff"] = femto["qlim_n"] - femto["ilim_n"]
+    return result
+
+
+def bench_figures(record):
+    """The record's figures and the network capacitance of the cells run."""
+    result = figures(record)
+    result.update(network_capacitance(pathlib.Path(record).parent / "cells.spice"))
+    return result
+
+
 def main(argv=None):
-    return post.record_main("core_post", "core.txt", figures, argv)
+    return post.record_main("core_post", "core.txt", bench_figures, argv)
 
 
 if __name__ == "__main__":

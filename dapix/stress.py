@@ -17,111 +17,32 @@ import sys
 
 import numpy as np
 
-from dapix import coherent, post
+from dapix import coherent, netlist, post
 
 MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 MIM = re.compile(r"^sky130_fd_pr__cap_mim_m[34]_[12]$")
-GROUND = {"0", "gnd"}
 
 
 # ---------------------------------------------------------------------------
-# Netlist
+# Devices
 # ---------------------------------------------------------------------------
-
-def logical_lines(path, seen=None):
-    """Lines of a SPICE file with continuations joined and comments dropped.
-
-    Relative includes are followed from the including file's folder. An
-    absolute include is the kit's model library and is not read.
-    """
-    path = pathlib.Path(path)
-    seen = set() if seen is None else seen
-    if not path.is_file():
-        raise coherent.RecordError(f"{path}: no such netlist")
-    if path.resolve() in seen:
-        return []
-    seen.add(path.resolve())
-    lines = []
-    for raw in path.read_text().splitlines():
-        text = re.split(r"\s[$;]", " " + raw, maxsplit=1)[0].strip()
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+"):
-            if not lines:
-                raise coherent.RecordError(f"{path}: continuation with nothing before it")
-            lines[-1] += " " + text[1:].strip()
-            continue
-        lines.append(text)
-    result = []
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".include":
-            target = words[1].strip("'\"")
-            if not pathlib.Path(target).is_absolute():
-                result.extend(logical_lines(path.parent / target, seen))
-            continue
-        result.append(line)
-    return result
-
-
-def parse(lines):
-    """Subcircuits as {name: (ports, elements)} and the top-level elements."""
-    subcircuits = {}
-    top = []
-    current = None
-    for line in lines:
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            ports = [word for word in words[2:] if "=" not in word]
-            current = (words[1], ports, [])
-            continue
-        if words[0] == ".ends":
-            if current is None:
-                raise coherent.RecordError(".ends with no .subckt")
-            subcircuits[current[0]] = (current[1], current[2])
-            current = None
-            continue
-        if words[0].startswith(".") or words[0] in (".end",):
-            continue
-        (top if current is None else current[2]).append(words)
-    if current is not None:
-        raise coherent.RecordError(f"subcircuit {current[0]} has no .ends")
-    return subcircuits, top
-
 
 def devices(subcircuits, top):
     """Every MOSFET and MIM as (instance path, kind, flat terminal nodes)."""
     found = []
 
-    def walk(elements, path, mapping):
-        for words in elements:
-            name = words[0]
-            if name[0] not in "xm":
-                continue
-            positional = [word for word in words[1:] if "=" not in word]
-            if len(positional) < 2:
-                raise coherent.RecordError(f"instance {path}{name} has no model or subcircuit")
-            model, nodes = positional[-1], positional[:-1]
-            flat = [mapping.get(node, node if node in GROUND else f"{path}{node}")
-                    for node in nodes]
-            if MOSFET.match(model) or name[0] == "m":
-                if len(flat) != 4:
-                    raise coherent.RecordError(f"MOSFET {path}{name} has {len(flat)} terminals")
-                found.append((path + name, "mosfet", flat))
-            elif MIM.match(model):
-                if len(flat) != 2:
-                    raise coherent.RecordError(f"MIM {path}{name} has {len(flat)} terminals")
-                found.append((path + name, "mim", flat))
-            elif model in subcircuits:
-                ports, body = subcircuits[model]
-                if len(ports) != len(flat):
-                    raise coherent.RecordError(
-                        f"{path}{name}: {len(flat)} nodes for {model} with {len(ports)} ports")
-                walk(body, f"{path}{name}.", dict(zip(ports, flat)))
-            elif not model.startswith("sky130_fd_pr__"):
-                raise coherent.RecordError(f"{path}{name}: subcircuit {model} is not defined")
+    def visit(name, words, nodes):
+        leaf = name.rsplit(".", 1)[-1]
+        if leaf[0] == "m" or (leaf[0] == "x" and MOSFET.match(words[-1])):
+            if len(nodes) != 4:
+                raise coherent.RecordError(f"MOSFET {name} has {len(nodes)} terminals")
+            found.append((name, "mosfet", nodes))
+        elif leaf[0] == "x" and MIM.match(words[-1]):
+            if len(nodes) != 2:
+                raise coherent.RecordError(f"MIM {name} has {len(nodes)} terminals")
+            found.append((name, "mim", nodes))
 
-    walk(top, "", {})
+    netlist.walk(subcircuits, top, visit)
     if not any(kind == "mosfet" for _, kind, _ in found):
         raise coherent.RecordError("the netlist holds no MOSFET")
     return found
@@ -192,7 +113,7 @@ def worst_device(found, time, voltages, start):
     for name, kind, nodes in found:
         waves = []
         for node in nodes:
-            if node in GROUND:
+            if node in netlist.GROUND:
                 waves.append(zero)
             elif node in voltages:
                 waves.append(voltages[node][inside])
@@ -211,7 +132,7 @@ def worst_device(found, time, voltages, start):
 
 def figures(folder, start):
     folder = pathlib.Path(folder)
-    subcircuits, top = parse(logical_lines(folder / "run.sp"))
+    subcircuits, top = netlist.parse(netlist.logical_lines(folder / "run.sp"))
     found = devices(subcircuits, top)
     time, voltages = read_raw(folder / "stress.raw")
     volts, name, kind, (high, low) = worst_device(found, time, voltages, start)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from dapix import coherent, stress
+from dapix import coherent, netlist, stress
 
 NETLIST = """title line
 .include cells.spice
@@ -56,7 +56,7 @@ def make_run(folder, a_peak=1.0, b_level=0.5, extra_mim_peak=None):
 
 def test_flattening_finds_every_device(tmp_path):
     make_run(tmp_path)
-    subcircuits, top = stress.parse(stress.logical_lines(tmp_path / "run.sp"))
+    subcircuits, top = netlist.parse(netlist.logical_lines(tmp_path / "run.sp"))
     found = {name: (kind, nodes) for name, kind, nodes in stress.devices(subcircuits, top)}
     assert found == {
         "xdut.xc1": ("mim", ["a", "xdut.n1"]),
@@ -75,7 +75,7 @@ def test_known_worst_is_vdd_against_negative_gate(tmp_path):
 def test_window_start_is_respected(tmp_path):
     make_run(tmp_path)
     time, voltages = stress.read_raw(tmp_path / "stress.raw")
-    found = stress.devices(*stress.parse(stress.logical_lines(tmp_path / "run.sp")))
+    found = stress.devices(*netlist.parse(netlist.logical_lines(tmp_path / "run.sp")))
     # From 9.8 ns on the sine rises from -0.95 V, so its trough is missed
     early = stress.worst_device(found, time, voltages, 0)[0]
     late = stress.worst_device(found, time, voltages, 9.8e-9)[0]
@@ -90,7 +90,7 @@ def test_window_start_is_respected(tmp_path):
 def test_worst_is_picked_in_both_orders(tmp_path, b_level, mim_peak, expected_name):
     make_run(tmp_path, a_peak=0.2, b_level=b_level, extra_mim_peak=mim_peak)
     time, voltages = stress.read_raw(tmp_path / "stress.raw")
-    found = stress.devices(*stress.parse(stress.logical_lines(tmp_path / "run.sp")))
+    found = stress.devices(*netlist.parse(netlist.logical_lines(tmp_path / "run.sp")))
     volts, name, _, _ = stress.worst_device(found, time, voltages, 0)
     assert name == expected_name
     assert volts == pytest.approx(b_level if mim_peak is None else 0.2 + mim_peak, rel=0.02)
@@ -100,7 +100,7 @@ def test_missing_node_fails(tmp_path):
     make_run(tmp_path)
     time, voltages = stress.read_raw(tmp_path / "stress.raw")
     del voltages["xdut.n1"]
-    found = stress.devices(*stress.parse(stress.logical_lines(tmp_path / "run.sp")))
+    found = stress.devices(*netlist.parse(netlist.logical_lines(tmp_path / "run.sp")))
     with pytest.raises(coherent.RecordError, match="not in the record"):
         stress.worst_device(found, time, voltages, 0)
 
