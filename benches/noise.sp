@@ -24,8 +24,8 @@ xbias   vdd 0 ib_lo ib_mxi ib_mxq ib_drv bias
 xlodio  ib_lo ib_lo 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vholdp  holdp 0 {0.76*vdd + 0.3}
 vholdn  holdn 0 {0.76*vdd - 0.3}
-xlim_i  vdd 0 holdp holdn loi_p loi_n ib_lo limiter wpair=16 nfpair=4 ntail=32 lload=3.4
-xlim_q  vdd 0 holdp holdn loq_p loq_n ib_lo limiter wpair=16 nfpair=4 ntail=32 lload=3.4
+xlim_i  vdd 0 holdp holdn loi_p loi_n ib_lo limiter wpair=20 nfpair=5 ntail=40 lload=3.4 nbleed=1
+xlim_q  vdd 0 holdp holdn loq_p loq_n ib_lo limiter wpair=20 nfpair=5 ntail=40 lload=3.4 nbleed=1
 
 * Baseband at its common mode through 50 ohm per side
 vbip  bip_src 0  dc 0.9 ac 1
