@@ -40,8 +40,4 @@ Xbleed_n OUT_N BIAS VSS VSS sky130_fd_pr__nfet_01v8 w={2*nbleed} l=0.3 nf={nblee
 + ad={0.29*(nbleed+1)} as={0.29*(nbleed+1)}
 + pd={(nbleed+1)*2.29} ps={(nbleed+1)*2.29}
 
-* ------------------------------ wire estimates (0.1 fF/um) -----------------
-Cwire_tail TAIL  VSS 2f
-Cwire_p    OUT_P VSS 3f
-Cwire_n    OUT_N VSS 3f
 .ends limiter

@@ -65,21 +65,4 @@ Xcnx_qn  QMID_N LOQ_N  sky130_fd_pr__cap_mim_m3_1 w=2.35 l=2.35
 Xdiode IB_LO IB_LO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1   ; tail unit, 25 uA/um, gm/ID 7.7 (gm/ID table, nfet L=0.3)
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ------------------------------ wire estimates (0.1 fF/um) -----------------
-Cwire_lo_p   LO_P   VSS 10f   ; 100 um
-Cwire_lo_n   LO_N   VSS 10f
-Cwire_lc_p   LC_P   VSS 10f   ; 100 um
-Cwire_lc_n   LC_N   VSS 10f
-Cwire_trap_p TRAP_P VSS 5f    ; 50 um
-Cwire_trap_n TRAP_N VSS 5f
-Cwire_nin_p  NIN_P  VSS 5f    ; 50 um
-Cwire_nin_n  NIN_N  VSS 5f
-Cwire_imid_p IMID_P VSS 3f    ; 30 um
-Cwire_imid_n IMID_N VSS 3f
-Cwire_qmid_p QMID_P VSS 3f
-Cwire_qmid_n QMID_N VSS 3f
-Cwire_loi_p  LOI_P  VSS 6f    ; 60 um
-Cwire_loi_n  LOI_N  VSS 6f
-Cwire_loq_p  LOQ_P  VSS 6f
-Cwire_loq_n  LOQ_N  VSS 6f
 .ends lo_core

@@ -32,9 +32,4 @@ Xc_hp_n2 HP_N IN_N     sky130_fd_pr__cap_mim_m3_1 w={cunit} l={cunit}
 Xr_hp_n1 HP_N VCM  VSS sky130_fd_pr__res_high_po w=1.41 l={lunit}
 Xr_hp_n2 HP_N VCM  VSS sky130_fd_pr__res_high_po w=1.41 l={lunit}
 
-* ------------------------------ wire estimates (0.1 fF/um) -----------------
-Cwire_lp_p LP_P VSS 4f
-Cwire_lp_n LP_N VSS 4f
-Cwire_hp_p HP_P VSS 4f
-Cwire_hp_n HP_N VSS 4f
 .ends quad_network
