@@ -26,9 +26,11 @@ gds:
 path:
 	signoff sim signoff/dapix.toml path --corner tt
 
-# Datasheet plots: gm/ID, and the path and core benches at tt
-plots: gmid
+# Datasheet plots: gm/ID, the core layout, and the path and core benches at tt
+PYTHON_EXE ?= python3
+plots: gmid gds
 	$(PYTHON) -m dapix.gmid build/gmid doc/plots/gmid.png
+	$(PYTHON_EXE) layout/plot.py build/gds/lo_core.gds doc/plots/lo_core_layout.png
 	signoff sim signoff/dapix.toml path --corner tt
 	signoff sim signoff/dapix.toml core --corner tt
 	$(PYTHON) -m dapix.plots build/signoff/dapix.sim.path/spec/path/tt/path.txt \
