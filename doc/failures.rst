@@ -106,6 +106,61 @@ Averaging the rising and falling crossing errors as plain numbers turned a
 swapped I/Q pair into 0 degrees. The crossings are averaged as unit vectors,
 and tests/test_core_post.py holds the swapped case.
 
+3.7 Limiter outputs above VDD at 1.98 V (core, ff_cold_hv, ss_cold_hv, tt_hot_hv)
+-----------------------------------------------------------------------------------
+
+With full steering the off side of each limiter rested at VDD, and the
+feedthrough capacitors kicked it 10 to 25 mV above. In stage 1 most of the
+kick came from the stage-2 output through the neutralization capacitors, in
+stage 2 through the pair's Cgd. All eight limiter pairs reached 1.993 V at
+ff_cold_hv. A common resistor from VDD to the loads was rejected, because
+the narrowest res_high_po's contact heads alone (about 59 ohm) would lower
+the output common mode by 100 to 190 mV. Each output now sinks bleed units
+of the tail device, two per stage-1 output and one per stage-2 output, which
+hold the high levels 65 and 27 mV below VDD at tt. The largest terminal
+voltage in the core is 1.961 V (core bench, ff_cold_hv).
+
+3.8 LO swing under the row at ff_rhigh_cold_lv (core, crossing)
+----------------------------------------------------------------
+
+LOI read 0.587 V at ff transistors, resistors high, -20 C and 1.62 V, and
+0.558 V with 10 fF added on every stage output, against the 0.6 V row. The
+constant-gm current is lowest there and the mixer port is bandwidth
+limited, so a larger stage-2 load alone gained only 6 %. Stage 2 now has 40
+tail units and a 20 um pair in 5 fingers, which gives 0.671 V with the
+added load.
+
+3.9 I and Q crosstalk in the first drawing (core, extracted, tt)
+-----------------------------------------------------------------
+
+The first drawn core gave -0.88 degree of quadrature error at tt against
+0.03 degree on the schematic. Each output coupled more to the other phase's
+same-side net than to its opposite one, by 0.9 to 1.5 fF per stage. The
+network resistors, the stage-2 loads and the neutralization MIMs were
+reordered so that the imbalance fell to between -0.05 and +0.38 fF, and the
+extracted core gives -0.37 degree.
+
+3.10 Extracted stage loads above the estimates (core, extracted, ss_cold)
+-------------------------------------------------------------------------
+
+The drawn stage outputs carry 27 to 30 fF (IMID, QMID) and 15 to 17 fF
+(LOI, LOQ) against about 6 and 9 fF in the wire estimates. LOI at ss_cold
+reads 0.702 V on the extracted core against 0.756 V on the schematic, which
+still clears the 0.6 V row because stage 2 was sized with 10 fF of margin
+per output (3.8).
+
+3.11 Layout rule faults met while drawing (lo_core.toml, drc and lvs)
+---------------------------------------------------------------------
+
+Tail drains and pair sources first landed on one tail bus, which broke via
+spacing in both decks. They now land on separate lines joined by metal-3
+jumpers outside the riser band. Metal-1 gaps under the tail source columns
+(Magic met1.2), mcon not covered by li in the diffusion columns and at the
+tap ends (KLayout ct.4), crossing metal-1 drops and neutralization MIMs
+inside the riser band (capm.11, capm.2b_a) were each mended in the script. Bleeds first placed at
+the tail-row ends shorted LOI_P to LOI_N once and added about 5 fF to each
+output. They now sit beside the pair.
+
 4 Mixer, tank and driver
 ========================
 
