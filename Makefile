@@ -54,6 +54,7 @@ test:
 
 # Crossing runs outside CI, recorded in doc/crossings.rst
 crossings:
+	rm -rf build/crossings
 	$(PYTHON) -m dapix.crossings run
 	$(PYTHON) -m dapix.crossings report doc/crossings.rst
 

@@ -70,6 +70,12 @@ def command(bench, corner, variant):
     return words
 
 
+def finished(case):
+    """True where the case's log holds a whole run."""
+    log = OUT / "logs" / f"{case_name(*case)}.log"
+    return log.is_file() and log.read_text().rstrip().splitlines()[-1].startswith("exit ")
+
+
 def run_one(case):
     bench, corner, variant = case
     log = OUT / "logs" / f"{case_name(*case)}.log"
@@ -109,19 +115,25 @@ def read_log(path):
             "status": int(lines[-1].split()[1])}
 
 
-def row_figures(paths=("signoff/dapix.limits.toml", "signoff/dapix.toml")):
-    """{row name: bench figure} of the rows of the sign-off configuration."""
+def rows(paths=("signoff/dapix.limits.toml", "signoff/dapix.toml")):
+    """{row name: (bench figure, corners or None)} of the sign-off rows."""
     result = {}
     for path in paths:
         with open(path, "rb") as handle:
             for spec in tomllib.load(handle).get("spec", []):
-                result[spec["name"]] = spec["figure"].split(".", 1)[1]
+                result[spec["name"]] = (spec["figure"].split(".", 1)[1], spec.get("corners"))
     return result
+
+
+def outside_corners(row, label):
+    """True where the row is stated at other corners than this case's."""
+    corners = rows().get(row, (None, None))[1]
+    return corners is not None and label.split()[0] not in corners
 
 
 def table(title, columns, records):
     """An RST list-table with one line per case."""
-    figure_of = row_figures()
+    figure_of = {row: figure for row, (figure, _) in rows().items()}
     out = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     out.append("   * - Case")
     out += [f"     - {column}" for column in columns]
@@ -133,7 +145,8 @@ def table(title, columns, records):
             else:
                 value = record["figures"].get(column, "none")
                 missed = [row for row, (state, _) in record["rows"].items()
-                          if state == "missed" and figure_of.get(row) == column]
+                          if state == "missed" and figure_of.get(row) == column
+                          and not outside_corners(row, label)]
                 if missed:
                     value += " (missed " + ", ".join(missed) + ")"
             out.append(f"     - {value}")
@@ -234,6 +247,11 @@ def _bench_section(number, bench, block, records, missed):
                            "holds for the 1 us ramp alone.")
                 out.append("")
                 continue
+            if outside_corners(row, label):
+                out.append(f"At {label} the figure of {row} is {shown}. The specification states "
+                           f"that row at {', '.join(rows()[row][1])} alone, so it is not a miss here.")
+                out.append("")
+                continue
             missed.append(f"{bench} at {label}: {row} {shown}")
     return out
 
@@ -252,15 +270,17 @@ def main(argv=None):
     parser.add_argument("action", choices=["run", "report"])
     parser.add_argument("target", nargs="?", default="doc/crossings.rst")
     parser.add_argument("-j", "--jobs", type=int, default=6)
+    parser.add_argument("--again", action="store_true", help="rerun cases that have a log")
     options = parser.parse_args(argv)
     if options.action == "run":
         (OUT / "logs").mkdir(parents=True, exist_ok=True)
+        todo = [case for case in cases() if options.again or not finished(case)]
         failed = 0
         with concurrent.futures.ThreadPoolExecutor(options.jobs) as pool:
-            for case, status in pool.map(run_one, cases()):
+            for case, status in pool.map(run_one, todo):
                 print(f"{case_name(*case)}: exit {status}", flush=True)
                 failed += status != 0
-        print(f"{len(cases())} crossing runs, {failed} with a non-zero exit")
+        print(f"{len(todo)} crossing runs, {failed} with a non-zero exit")
         return 0
     missed = report(options.target)
     print(f"{options.target}: {len(missed)} misses")

@@ -48,16 +48,17 @@ listed in ``signoff/pending``.
      - LC low-pass match with a 3fLO trap. The input network is judged by the
        quadrature error at the limiter-2 outputs with the bench LO through the
        real network.
-     - core bench, project row core_quadrature_error at three corners.
-       Crossing runs with 40 ps edges and a sine LO are open.
+     - core bench, project row core_quadrature_error at five corners on
+       the extracted core; crossing runs with 40 ps edges and a sine LO in
+       doc/crossings.rst
    * - 3
      - An 8 mA driver into 50 ohm per side compresses by 1.5 to 3 dB and
        suppresses the image.
      - major
      - Output L-match presenting 300 to 400 ohm differential at the drains,
        swing held under 0.6 of the half-tail.
-     - project row driver_drain_swing on the path bench (unmet at ss_cold,
-       listed). The model's AM-AM input is open.
+     - project row driver_drain_swing on the path bench at five corners.
+       The model's AM-AM input is open.
    * - 4
      - One floating tank coil gives the Gilbert cells no supply current.
      - major
@@ -74,23 +75,24 @@ listed in ``signoff/pending``.
      - major
      - Tank loaded Q at 5 or less with a res_high_po shunt. Target +5 dB at
        typical and at least +1 dB at ss_cold.
-     - conversion_gain row at three corners. The hot, resistors-high crossing
-       is open.
+     - conversion_gain row at five corners, including the hot,
+       resistors-high crossing ff_rhigh_hot_lv
    * - 7
      - A start-up figure of 'within 2 % of the final value' passes a bias
        that never starts.
      - major
      - Settling measured against a second bias held on by .nodeset. A dead
        bias settles at the end of the record, which fails the row.
-     - bias_startup row, planted fault bias_startup, tests/test_startup.py.
-       Ramps of 10 ns and 1 ms are open.
+     - bias_startup row, planted fault bias_startup, tests/test_startup.py;
+       ramps of 10 ns and 1 ms in doc/crossings.rst
    * - 8
      - Kind models runs no DRC or LVS, so a drawn core's errors would land
        with every row green.
      - major
      - A configuration of kind analog for the drawn core, with the layout
        fault planted against it.
-     - open (the core is not drawn yet)
+     - drc, lvs and pex of signoff/lo_core.toml, planted fault
+       lo_core_detour
    * - 9
      - Bench CPU budgets disagreed by a factor of 31, and a fault on a
        samples row would rerun 20 seeds at three corners.
@@ -116,8 +118,9 @@ listed in ``signoff/pending``.
      - major
      - The layout interleaves unit input pairs, loads and tails of the I and
        Q limiters so that both phases share one centroid at each stage.
-     - open (the core is not drawn yet; the rule stands in the pending row
-       lo_core_layout)
+     - layout/lo_core.py interleaves the pair fingers, tails and loads in
+       mirror order about one axis at each stage; the core row on the
+       extracted core at every corner
    * - R2-2
      - The EVM row from nominal block runs reads mixer mismatch and offsets as
        zero, so a part that just meets the mismatch rows can miss -25 dB
@@ -128,3 +131,100 @@ listed in ``signoff/pending``.
        for EVM.
      - open (the model is not built yet; the rule stands in the pending row
        model)
+
+3 Review of the first landing
+=============================
+
+The landed circuit was read block by block and run again at its corners,
+at crossings of the specification's ranges, for device stress at ff_hot and
+for bias margins at ss_cold, with added capacitance on the network outputs.
+The table below gives each finding with its fix and the run that covers it.
+The figures after each fix come from ``signoff run signoff/dapix.toml`` and
+``signoff run signoff/lo_core.toml`` (extracted core, section 5 of the
+datasheet) and from ``make crossings`` (doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Conversion gain of +0.16 dB with ff transistors, resistors and
+       capacitors high, 1.62 V and 85 C. The driver's gm followed 1/R of the
+       constant-gm bias while its load did not.
+     - major
+     - Driver pair in strong inversion (128 um) on a 14 mA tail at tt, tank
+       MIM 5 % smaller so that the capacitor corners cost the gain about
+       evenly. The case gives +2.4 dB. The gain still moves by 1.6 dB over
+       the resistor corners at tt (2.8 dB before), because the
+       transconductors' 1/R and the external 50 ohm load leave one factor
+       of R that a bias change cannot remove. Supply current at tt rises
+       from 18.1 to 25.6 mA.
+     - conversion_gain row at the CI corner ff_rhigh_hot_lv and the other
+       four corners; every crossing in doc/crossings.rst
+   * - L2
+     - Driver swing share of 0.662 at ss_cold and 0.679 at the cold
+       crossings (0.743 at ff_cold_hv).
+     - major
+     - As L1. The share is the pair's gm/ID times its gate swing, and the
+       strong-inversion pair on the larger tail holds it at 0.57 or less
+       over the crossings.
+     - driver_drain_swing row at five corners, including ff_cold_hv;
+       crossings
+   * - L3
+     - Limiter pairs at 1.985 V (ff_hot) and 1.992 V (ff, 1.98 V, -20 C)
+       between terminals, from stage outputs overshooting VDD.
+     - minor
+     - Bleed units of the tail device on every limiter output (two per
+       stage-1 output, one per stage-2 output) hold the high levels below
+       VDD. The largest voltage in the core is 1.961 V on the schematic.
+     - project row device_stress (stress bench, dapix.stress) at five
+       corners, including ff_cold_hv, on the extracted core; crossings
+   * - L4
+     - Mixer tails 28 mV above saturation at ss_cold, their current moving
+       from 642 to 761 uA over the baseband period. The driver tail at
+       0.175 V while its comment claimed 0.26 V.
+     - minor
+     - Mixer tails twice as wide (1280 um, L = 1 um), transconductor pair
+       1080 um, driver tail drop raised by a 10.5 kohm XRB0. Margins at
+       ss_cold are 60 mV (mixer) and 108 mV (driver), and 31 mV or more at
+       every slow crossing. The driver comment gives 0.23 V at ss_cold and
+       0.32 V at tt.
+     - counter_im3 and conversion_gain rows; the margins were read from
+       probe decks of the path bench at ss_cold and the slow crossings
+   * - L5
+     - Isolated wells and res_high_po bodies at VDD carried no well
+       junctions.
+     - minor
+     - The kit's deep n-well to substrate (diode_ps2dn) and n-well
+       (diode_pd2nw) diodes with estimated areas. The p-well to deep n-well
+       junctions on signal nodes are fixed capacitors from the
+       diode_pw2dn card at the tt bias, because that instance stalls the
+       transient (doc/failures.rst, 4.10).
+     - path, mismatch, stress and noise benches at every corner
+   * - L6
+     - 0.19 degree of quadrature error per fF of capacitance difference
+       between the network's low-pass and high-pass outputs.
+     - major
+     - The drawn core holds the outputs within 0.21 fF (P side) and
+       0.45 fF (N side) in the extraction, with every network MIM's bottom
+       plate on NIN or VCM.
+     - rows network_cap_balance_p and network_cap_balance_n of
+       signoff/lo_core.toml; the planted fault lo_core_detour
+   * - L7
+     - LOI of 0.627 V at ss_cold, 0.595 V with 10 fF more on every stage
+       output.
+     - major
+     - Stage 2 at 40 tail units with a 20 um pair, sized with 10 fF added
+       per output. The extracted core gives 0.70 V at ss_cold.
+     - lo_swing_i and lo_swing_q rows on the extracted core at five
+       corners; crossings
+   * - L8
+     - The start-up fault's note named a figure that does not exist.
+     - minor
+     - The note names startup.settle_us.
+     - reading of tests/faults/bias_startup.patch

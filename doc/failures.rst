@@ -53,6 +53,16 @@ under ``ngspice -b``, and a netlist ``.meas ... param=`` line printed
 deck runs its analysis from the control section alone, and figures are
 computed there or by a post script.
 
+2.2 Path bench time-out on the extracted core (path, tt and ff_hot)
+-------------------------------------------------------------------
+
+The path bench ran past its 4 minute limit once the LO core was simulated
+as extracted. Magic gives every finger as a device of its own, so the core
+holds about 170 MOSFETs in place of 25 multi-finger ones, and the path
+transient runs about five times slower than on the schematic. The bench
+limits in signoff/dapix.toml were set again from runs on the extracted
+core.
+
 3 LO core
 =========
 
@@ -107,7 +117,7 @@ swapped I/Q pair into 0 degrees. The crossings are averaged as unit vectors,
 and tests/test_core_post.py holds the swapped case.
 
 3.7 Limiter outputs above VDD at 1.98 V (core, ff_cold_hv, ss_cold_hv, tt_hot_hv)
------------------------------------------------------------------------------------
+---------------------------------------------------------------------------------
 
 With full steering the off side of each limiter rested at VDD, and the
 feedthrough capacitors kicked it 10 to 25 mV above. In stage 1 most of the
@@ -121,7 +131,7 @@ hold the high levels 65 and 27 mV below VDD at tt. The largest terminal
 voltage in the core is 1.961 V (core bench, ff_cold_hv).
 
 3.8 LO swing under the row at ff_rhigh_cold_lv (core, crossing)
-----------------------------------------------------------------
+---------------------------------------------------------------
 
 LOI read 0.587 V at ff transistors, resistors high, -20 C and 1.62 V, and
 0.558 V with 10 fF added on every stage output, against the 0.6 V row. The
@@ -131,7 +141,7 @@ tail units and a 20 um pair in 5 fingers, which gives 0.671 V with the
 added load.
 
 3.9 I and Q crosstalk in the first drawing (core, extracted, tt)
------------------------------------------------------------------
+----------------------------------------------------------------
 
 The first drawn core gave -0.88 degree of quadrature error at tt against
 0.03 degree on the schematic. Each output coupled more to the other phase's
@@ -201,6 +211,64 @@ The series capacitor is split with a VDD/2 midpoint divider, the cascode and
 switch bulks are tied to their sources, the cascode gates go to VDD, and the
 poly resistor bodies sit at VDD where their ends do.
 
-The back-end runs in this section used a design bench that drove the mixer
+4.6 Driver swing share at the cold corners (path, ss_cold and cold crossings)
+-----------------------------------------------------------------------------
+
+The drain-current swing share reached 0.662 at ss_cold, 0.743 at ff_cold_hv
+and 0.710 at ff_rhigh_cold_hv. The share is the pair's gm/ID times its gate
+swing, and when cold the constant-gm current falls while gm/ID rises. The
+pair was narrowed from 192 to 128 um, so that it runs in strong inversion,
+and the tail raised from 8 to 14 mA at tt. The worst share over the
+crossings is 0.566 (ff_rhigh_cold_hv).
+
+4.7 Conversion gain near 0 dB with resistors high, hot, at 1.62 V (path, ff_rhigh_hot_lv)
+-----------------------------------------------------------------------------------------
+
+The gain was +0.16 dB. The driver's gm followed 1/R through the
+constant-gm bias, and the tank had been tuned so that the high-capacitance
+corner cost 1.1 dB while the low one cost 0.1 dB. With the driver of 4.6
+and the tank MIM 5 % smaller (28.8 um in place of 29.6 um) the case gives
+2.40 dB. The gain still moves by 1.6 dB over the resistor corners at tt,
+from 2.8 dB before, because the transconductor's 1/R and the external
+50 ohm load leave one net factor of R that no bias change removes.
+
+4.8 Driver tail in triode on the first strong-inversion cut (path, tt)
+----------------------------------------------------------------------
+
+A 96 um pair gave 10.7 mA in place of 12 mA with the tail 4 mV into triode,
+because the pair's larger gate-source drop pulled the tail node down. The
+drop across XRB0 was raised from 0.31 to 0.53 V (10.5 kohm), which holds
+the tail drain 0.1 V or more above its saturation voltage at every corner.
+
+4.9 Gain lost at 1.62 V when hot (path, ff_hot_lv)
+--------------------------------------------------
+
+Cascodes narrowed with the pair took the gain at ff_hot_lv from 3.74 to
+2.28 dB, because their larger gate-source drop left the pair near triode.
+The cascodes stay at 192 um.
+
+4.10 Transient stall with the kit's p-well diode (path and core, tt and ff_hot)
+-------------------------------------------------------------------------------
+
+sky130_fd_pr__model__parasitic__diode_pw2dn on the mixer sources and switch
+commons made the path transient stop on "timestep too small", and one set of
+them made the core bench four to five times slower. Its card gives a series
+resistance near 1e-12 ohm at these areas, and a scratch copy with that
+resistance at zero ran at normal speed. The p-well to deep n-well junctions
+on signal nodes are therefore fixed capacitors taken from that card at the
+tt bias (235 fF on each transconductor well, 36 fF on each switch well,
+73 fF on each cascode well). The deep n-well to substrate and n-well to
+substrate junctions are the kit's diodes.
+
+4.11 Mixer tails at the slow crossings (path, ss_cold and ss_rlow_hot_lv)
+-------------------------------------------------------------------------
+
+The tail drains swing with the baseband and kept 26 mV above their
+saturation voltage at ss_cold and went 15 mV into triode at ss_rlow_hot_lv.
+The tails are twice as wide (1280 um at L = 1 um, so matching is no worse)
+and the transconductor pair 1.5 times wider (1080 um), which gives 60 mV at
+ss_cold and 31 mV or more at every slow crossing.
+
+The runs of 4.1 to 4.5 used a design bench that drove the mixer
 LO ports from trapezoid sources standing in for the limiters. That bench is
 not kept. The path bench covers the same blocks on the real LO core.

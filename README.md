@@ -26,32 +26,39 @@ bias (constant-gm, start-up) --> 50 uA to lo_core, each mixer and the driver
 
 ## Results
 
-The table gives every row of the specification with its worst figure over the
-corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and
-capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). Every block is
-transistors and every figure comes from the schematic with estimated wire
-capacitance. The LO core is not drawn yet, so no figure is from an extracted
-layout. All figures come from the run `signoff run signoff/dapix.toml` of
-2026-12-20 (the run that `make test` makes), listed per corner in
-`build/signoff/dapix/spec/values.csv`.
+The table gives every row of the specification with its worst figure over
+the five sign-off corners (tt, ss_cold, ff_hot, and the crossings
+ff_rhigh_hot_lv and ff_cold_hv, defined in the datasheet). The LO core is
+drawn and every bench that instantiates it simulates Magic's extraction of
+it; the bias, mixers, tank and driver are schematics with estimated wire
+capacitance. All figures come from the run `signoff run signoff/dapix.toml`
+of 2026-12-20, listed per corner in `build/signoff/dapix/spec/values.csv`,
+and the drawn core's own figures from `signoff run signoff/lo_core.toml`
+(SIGNOFF PASS) of the same day.
 
-| Row | Limit | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|---|
-| Sideband rejection, 10 MHz tone | >= 30 dB | 72.3 | 41.7 | 49.6 | schematic |
-| Sideband rejection, worst of 20 seeds, 38.125 MHz | >= 26 dB | 37.9 | | | schematic |
-| Carrier rejection, worst of 20 seeds | >= 30 dB | 41.9 | | | schematic |
-| Conversion gain | >= 0 dB | 4.76 | 2.13 | 5.15 | schematic |
-| LO-3fBB counter-intermodulation | <= -35 dBc | -49.2 | | | schematic |
-| Supply current at 1.8 V | <= 30 mA | 18.1 | | | schematic |
-| EVM, 64-QAM OFDM | <= -25 dB | not built | | | model |
-| Bias start-up settling | <= 2 us | 0.95 | 1.18 | 0.97 | schematic |
-| Constant-gm loop gain peak | <= -1 dB | -4.97 | -5.17 | -4.64 | schematic |
-| Output noise at 40 MHz offset (stretch) | <= -135 dBm/Hz | -146.2 | -149.7 | -144.6 | schematic, .noise estimate |
-| Sideband rejection, every corner (stretch) | >= 35 dB | 72.3 | 41.7 | 49.6 | schematic |
-| Quadrature error at the limiter-2 outputs (project) | within 2.5 deg | 0.03 | 0.87 | -0.20 | schematic |
+| Row | Limit | tt | Worst corner | Source |
+|---|---|---|---|---|
+| Sideband rejection, 10 MHz tone | >= 30 dB | 49.7 | 40.7 (ss_cold) | extracted core |
+| Sideband rejection, worst of 20 seeds, 38.125 MHz | >= 26 dB | 38.4 | | extracted core |
+| Carrier rejection, worst of 20 seeds | >= 30 dB | 45.0 | | extracted core |
+| Conversion gain | >= 0 dB | 6.00 | 2.23 (ff_rhigh_hot_lv) | extracted core |
+| LO-3fBB counter-intermodulation | <= -35 dBc | -54.6 | | extracted core |
+| Supply current at 1.8 V | <= 30 mA | 25.6 | | extracted core |
+| EVM, 64-QAM OFDM | <= -25 dB | not built | | model |
+| Bias start-up settling | <= 2 us | 0.95 | 1.18 (ss_cold) | schematic |
+| Constant-gm loop gain peak | <= -1 dB | -4.97 | -4.64 (ff_hot) | schematic |
+| Output noise at 40 MHz offset (stretch) | <= -135 dBm/Hz | -146.0 | -144.9 (ff_cold_hv) | schematic, .noise estimate |
+| Sideband rejection, every corner (stretch) | >= 35 dB | 49.7 | 40.7 (ss_cold) | extracted core |
+| Quadrature error at the limiter-2 outputs (project) | within 2.5 deg | -0.37 | -1.18 (ff_cold_hv) | extracted core |
+| LO balance at the mixer ports (project) | within 0.1 dB | -0.013 | -0.290 (ff_hot), unmet | extracted core |
+| Largest voltage across a MOSFET or MIM (project) | <= 1.98 V | 1.80 | 1.977 (ff_cold_hv) | extracted core |
+| Driver drain swing over its half-tail (project) | <= 0.6 | 0.37 | 0.49 (ss_cold) | extracted core |
 
-The open rows, with their best figures, are in `signoff/pending`. The
-datasheet is `doc/datasheet.rst`.
+The drawn core passes DRC and LVS, its network outputs differ by 0.21 and
+0.45 fF in the extraction, and its planted layout fault is caught. The
+crossings of the specification's ranges, run outside CI by `make
+crossings`, are recorded in `doc/crossings.rst`. The open rows, with their
+best figures, are in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
 
 ## Commands
 
@@ -64,33 +71,42 @@ configuration in `signoff/`, then print `signoff/pending`:
 
     make test
 
-CI (`.ci/run`) installs what it uses, builds the gm/ID tables from source and
-runs `make test`.
+CI (`.ci/run`) installs what it uses, builds the gm/ID tables and the core's
+GDS from source and runs `make test`. The crossing runs are a make target
+outside CI:
+
+    make crossings
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF
 OPEN` means that every failure is listed in `signoff/pending`. It also needs
-ngspice, the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy, scipy and
-pytest. The plots (`make plots`) also use matplotlib.
+ngspice, Magic, netgen and KLayout (for the drawn core's DRC, LVS and
+extraction), the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy,
+scipy, pytest and gdstk. The plots (`make plots`) also use matplotlib and
+KLayout's Python module.
 
 ## Bench times
 
-Each bench's time-out in `signoff/dapix.toml` is about four times its first
-measured run at tt on one thread, given below.
+Each bench's time-out in `signoff/dapix.toml` is two to three times its
+slowest run in the sign-off run above, given below. That run shared the
+machine's 8 cores with the crossing runs, about ten simulations at once. The
+extracted core makes the benches that hold it about five times slower than
+the schematic did, because Magic gives every finger as a device of its own.
 
-| Bench | What it runs | First run at tt |
+| Bench | What it runs | Run time (tt, slowest corner) |
 |---|---|---|
-| path | whole circuit, 10 MHz tone, 40 ns settling and 100 ns record | 41 s |
-| mismatch | whole circuit, 38.125 MHz tone, 40 ns settling and 26.2 ns record | 19 s per seed (59 s for 20 seeds on 8 cores) |
-| core | lo_core with the bench LO, loaded by both mixers | 5.6 s |
-| noise | .noise with the switches held | 3 s |
-| startup | bias from a 1 us supply ramp, 10 us | 2.1 s |
-| bias_loop | constant-gm loop gain, .ac | 1.3 s |
+| path | whole circuit, 10 MHz tone, 40 ns settling and 100 ns record | 253 s, 283 s |
+| mismatch | whole circuit, 38.125 MHz tone, 40 ns settling and 26.2 ns record | 118 to 213 s per seed |
+| stress | whole circuit, 38.125 MHz tone, every node saved | 181 s, 185 s |
+| core | lo_core with the bench LO, loaded by both mixers | 35 s, 37 s |
+| noise | .noise with the switches held | 1 s |
+| startup | bias from a 1 us supply ramp, 10 us | 2 s, 3 s |
+| bias_loop | constant-gm loop gain, .ac | 1 s |
 
-The whole `signoff run signoff/dapix.toml` took 84 s on 8 cores, and `.ci/run`
-in a clean clone with an empty HOME took 1 min 42 s on 2026-12-20.
+The whole `signoff run signoff/dapix.toml` took 31 min in that run, and
+`signoff run signoff/lo_core.toml` 3 min.
 
 ## Layout of the repository
 
@@ -98,7 +114,8 @@ in a clean clone with an empty HOME took 1 min 42 s on 2026-12-20.
 |---|---|
 | circuit/ | one block per file, hand-written SPICE |
 | benches/ | ngspice decks of the benches and the gm/ID sweep |
-| dapix/ | measurement code (coherent extraction, post scripts, gm/ID tables, plots) |
+| dapix/ | measurement code (coherent extraction, post scripts, device stress, crossing runs, gm/ID tables, plots) |
+| layout/ | gdstk script of the LO core and its plot |
 | tests/ | pytest tests, tests/cases for inputs written here, tests/faults for planted faults |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | datasheet, design review, failures and plots |
+| signoff/ | the locked limits, the configurations, the pending list, and signoff/crossings for the crossing runs |
+| doc/ | datasheet, design review, failures, crossing record, attempts and plots |
