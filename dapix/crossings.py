@@ -242,9 +242,11 @@ def _bench_section(number, bench, block, records, missed):
             ramp = re.search(r"tramp=(\S+)", label)
             if row == "bias_startup" and ramp:
                 after = float(shown) - _seconds(ramp.group(1)) * 1e6
+                when = (f"{after:.3g} us after the ramp's end" if after >= 0
+                        else f"{-after:.3g} us before the ramp's end")
                 out.append(f"At {label} the settling time counts from the start of the ramp, "
-                           f"so it reads {after:.3g} us after the ramp's end. The row's limit "
-                           "holds for the 1 us ramp alone.")
+                           f"and the bias is within the band {when}. The row's limit holds "
+                           "for the 1 us ramp alone.")
                 out.append("")
                 continue
             if outside_corners(row, label):

@@ -405,6 +405,16 @@ The drawn core is signed off by ``signoff run signoff/lo_core.toml`` of
    * - Planted fault lo_core_detour
      - caught by network_cap_balance_p at +2.53 fF
 
+The crossings of the specification's ranges (eleven corners beyond the
+five above, a sine LO and 40 ps edges at the three main corners, and supply
+ramps of 10 ns and 1 ms) were run once by ``make crossings`` on 2026-12-20
+and are recorded in doc/crossings.rst. Over all of them the sideband
+rejection is 37.2 dB or more, the conversion gain 2.23 dB or more, the
+swing share 0.568 or less, the quadrature error within 1.79 degrees, the
+LO swing 0.69 V or more and the largest terminal voltage 1.978 V or less.
+Only the LO balance misses, as at the sign-off corners, by up to 0.456 dB
+(ff_hot with a sine LO).
+
 The output noise is an estimate. ngspice has no periodic noise analysis, so
 the noise bench builds the path from its blocks with both stage-2 limiters
 held hard to one side and runs .noise at fLO + 40 MHz. The LO input network
