@@ -159,7 +159,7 @@ datasheet) and from ``make crossings`` (doc/crossings.rst).
      - major
      - Driver pair in strong inversion (128 um) on a 14 mA tail at tt, tank
        MIM 5 % smaller so that the capacitor corners cost the gain about
-       evenly. The case gives +2.4 dB. The gain still moves by 1.6 dB over
+       evenly. The case gives +2.23 dB on the extracted core. The gain still moves by 1.6 dB over
        the resistor corners at tt (2.8 dB before), because the
        transconductors' 1/R and the external 50 ohm load leave one factor
        of R that a bias change cannot remove. Supply current at tt rises
@@ -171,7 +171,7 @@ datasheet) and from ``make crossings`` (doc/crossings.rst).
        crossings (0.743 at ff_cold_hv).
      - major
      - As L1. The share is the pair's gm/ID times its gate swing, and the
-       strong-inversion pair on the larger tail holds it at 0.57 or less
+       strong-inversion pair on the larger tail holds it at 0.568 or less
        over the crossings.
      - driver_drain_swing row at five corners, including ff_cold_hv;
        crossings

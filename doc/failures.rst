@@ -219,7 +219,7 @@ and 0.710 at ff_rhigh_cold_hv. The share is the pair's gm/ID times its gate
 swing, and when cold the constant-gm current falls while gm/ID rises. The
 pair was narrowed from 192 to 128 um, so that it runs in strong inversion,
 and the tail raised from 8 to 14 mA at tt. The worst share over the
-crossings is 0.566 (ff_rhigh_cold_hv).
+crossings is 0.568 (ff_rhigh_cold_hv, extracted core).
 
 4.7 Conversion gain near 0 dB with resistors high, hot, at 1.62 V (path, ff_rhigh_hot_lv)
 -----------------------------------------------------------------------------------------
@@ -228,7 +228,7 @@ The gain was +0.16 dB. The driver's gm followed 1/R through the
 constant-gm bias, and the tank had been tuned so that the high-capacitance
 corner cost 1.1 dB while the low one cost 0.1 dB. With the driver of 4.6
 and the tank MIM 5 % smaller (28.8 um in place of 29.6 um) the case gives
-2.40 dB. The gain still moves by 1.6 dB over the resistor corners at tt,
+2.40 dB on the schematic and 2.23 dB on the extracted core. The gain still moves by 1.6 dB over the resistor corners at tt,
 from 2.8 dB before, because the transconductor's 1/R and the external
 50 ohm load leave one net factor of R that no bias change removes.
 
