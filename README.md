@@ -106,7 +106,11 @@ the schematic did, because Magic gives every finger as a device of its own.
 | bias_loop | constant-gm loop gain, .ac | 1 s |
 
 The whole `signoff run signoff/dapix.toml` took 31 min in that run, and
-`signoff run signoff/lo_core.toml` 3 min.
+`signoff run signoff/lo_core.toml` 3 min. `.ci/run` in a clean clone with
+an empty HOME, alone on the machine, took 12 min 19 s on 2026-12-20, of
+which the spec check of `signoff/dapix.toml` took 11 min. It ended with
+SIGNOFF OPEN for dapix (every failure listed in `signoff/pending`) and
+SIGNOFF PASS for lo_core.
 
 ## Layout of the repository
 
