@@ -27,12 +27,13 @@ class RecordError(ValueError):
 # Reading ngspice wrdata files
 # ---------------------------------------------------------------------------
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, scale="time"):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns the time and one array for each requested vector name. A missing
-    file, header or column, a non-numeric or non-finite value, a short row or a
-    time that runs backwards raises RecordError.
+    Returns the scale (time unless named) and one array for each requested
+    vector name. A missing file, header or column, a non-numeric or
+    non-finite value, a short row or a scale that runs backwards raises
+    RecordError.
     """
     path = pathlib.Path(path)
     if not path.is_file():
@@ -41,8 +42,8 @@ def read_wrdata(path, names):
     if len(lines) < 3:
         raise RecordError(f"{path}: fewer than two samples")
     header = lines[0].split()
-    if not header or header[0] != "time":
-        raise RecordError(f"{path}: first column is not time (wr_singlescale and wr_vecnames)")
+    if not header or header[0] != scale:
+        raise RecordError(f"{path}: first column is not {scale} (wr_singlescale and wr_vecnames)")
     index = {}
     for name in names:
         if name not in header:
@@ -63,7 +64,7 @@ def read_wrdata(path, names):
         raise RecordError(f"{path}: non-finite value")
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
-        raise RecordError(f"{path}: time runs backwards")
+        raise RecordError(f"{path}: {scale} runs backwards")
     return time, {name: data[:, column] for name, column in index.items()}
 
 
