@@ -26,15 +26,16 @@ gds:
 path:
 	signoff sim signoff/dapix.toml path --corner tt
 
-# Datasheet plots: gm/ID, the core layout, and the path and core benches at tt
+# Datasheet plots: gm/ID, the core layout, and the records of a sign-off run
+# (by default the last `signoff run signoff/dapix.toml`)
 PYTHON_EXE ?= python3
+RUN        ?= build/signoff/dapix
 plots: gmid gds
 	$(PYTHON) -m dapix.gmid build/gmid doc/plots/gmid.png
 	$(PYTHON_EXE) layout/plot.py build/gds/lo_core.gds doc/plots/lo_core_layout.png
-	signoff sim signoff/dapix.toml path --corner tt
-	signoff sim signoff/dapix.toml core --corner tt
-	$(PYTHON) -m dapix.plots build/signoff/dapix.sim.path/spec/path/tt/path.txt \
-	  build/signoff/dapix.sim.core/spec/core/tt/core.txt doc/plots
+	$(PYTHON) -m dapix.plots path $(RUN)/spec/path/tt/path.txt $(RUN)/spec/core/tt/core.txt doc/plots
+	$(PYTHON) -m dapix.plots model doc/plots $(wildcard $(RUN)/spec/model/*/blocks.json)
+	$(PYTHON) -m dapix.plots seeds doc/plots $(wildcard $(RUN)/spec/mismatch/tt_sample_*/post.log)
 
 # One bench at one corner while designing: make bench BENCH=core CORNER=ss_cold
 BENCH  ?= path

@@ -27,6 +27,7 @@ BENCHES = {
     "core": "lo_core",
     "path": "mixer, tank, driver",
     "stress": "every block",
+    "model": "every block, through the error and noise model",
 }
 
 # Corners of the crossing configuration, in the order of the record

@@ -107,14 +107,23 @@ def _field(record, path):
     return node
 
 
+def _phasors(node, where, names):
+    if not isinstance(node, dict):
+        raise ModelError(f"{where}: not a table")
+    result = {}
+    for name in names:
+        if name not in node:
+            raise ModelError(f"block record has no {where}.{name}")
+        result[name] = _complex(node[name], f"{where}.{name}")
+    return result
+
+
 def _sideband_pair(record, path):
-    return {side: _complex(_field(record, f"{path}.{side}"), f"{path}.{side}")
-            for side in ("upper", "lower")}
+    return _phasors(_field(record, path), path, ("upper", "lower"))
 
 
-def _ssb(record, path):
-    return {name: _complex(_field(record, f"{path}.{name}"), f"{path}.{name}")
-            for name in ("wanted", "image", "carrier", "lo_i", "lo_q")}
+def _single_sideband(node, where):
+    return _phasors(node, where, ("wanted", "image", "carrier", "lo_i", "lo_q"))
 
 
 def load(path):
@@ -171,14 +180,15 @@ def blocks(record):
 
     result["mismatch_f_bb"] = _real(_field(record, "mismatch.f_bb"), "mismatch.f_bb",
                                     positive=True)
-    result["nominal"] = _ssb(record, "mismatch.nominal")
+    result["nominal"] = _single_sideband(_field(record, "mismatch.nominal"), "mismatch.nominal")
     seeds = _field(record, "mismatch.seeds")
     if not isinstance(seeds, list) or not seeds:
         raise ModelError("mismatch.seeds: no seed runs")
     result["seeds"] = []
     for index, seed in enumerate(seeds):
-        entry = _ssb({"seed": seed}, "seed")
-        entry["seed"] = int(_real(_field(seed, "seed"), f"mismatch.seeds[{index}].seed"))
+        where = f"mismatch.seeds[{index}]"
+        entry = _single_sideband(seed, where)
+        entry["seed"] = int(_real(_field(seed, "seed"), f"{where}.seed"))
         result["seeds"].append(entry)
     return result
 

@@ -9,9 +9,7 @@ a folder of its own under $SIGNOFF_DIR/runs, the block figures go to
 $SIGNOFF_DIR/blocks.json, and the model reads them back from there.
 """
 
-import argparse
 import json
-import math
 import os
 import pathlib
 import re
@@ -20,7 +18,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
-from dapix import coherent, model, spicerun
+from dapix import coherent, model, post, spicerun
 
 F_LO = 2.44e9
 T_LO = 1 / F_LO
@@ -201,29 +199,22 @@ def environment():
     return [os.environ[name] for name in names]
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="model_bench")
-    parser.add_argument("--model-only", action="store_true",
-                        help="read blocks.json from $SIGNOFF_DIR without simulating")
-    options = parser.parse_args(argv)
-    try:
-        header, netlist, folder = environment()
-        folder = pathlib.Path(folder)
-        record_path = folder / "blocks.json"
-        if not options.model_only:
-            jobs = [(name, deck, run_header, netlist, folder, params)
-                    for name, deck, run_header, params in plan(header, netlist, folder)]
-            with ProcessPoolExecutor(WORKERS) as pool:
-                list(pool.map(simulate, jobs))
-            record = block_record(folder, os.environ.get("SIGNOFF_CORNER", ""))
-            record_path.write_text(json.dumps(record, indent=1) + "\n")
-        result = model.figures(model.load(record_path))
-    except coherent.RecordError as error:
-        print(f"model_bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+def run_corner():
+    """Every block run of the corner, the block record, and the model's figures."""
+    header, netlist, folder = environment()
+    folder = pathlib.Path(folder)
+    jobs = [(name, deck, run_header, netlist, folder, params)
+            for name, deck, run_header, params in plan(header, netlist, folder)]
+    with ProcessPoolExecutor(WORKERS) as pool:
+        list(pool.map(simulate, jobs))
+    record = block_record(folder, os.environ.get("SIGNOFF_CORNER", ""))
+    record_path = folder / "blocks.json"
+    record_path.write_text(json.dumps(record, indent=1) + "\n")
+    return model.figures(model.load(record_path))
+
+
+def main():
+    return post.report("model_bench", run_corner)
 
 
 if __name__ == "__main__":

@@ -32,6 +32,10 @@ stages) is drawn by ``layout/lo_core.py`` and passes DRC, LVS and
 extraction. Every bench simulates its extracted netlist, while the bias,
 mixers, tank and driver stay schematics with estimated wire capacitance.
 
+A Python model of the errors and noise (section 6) predicts the EVM of
+64-QAM OFDM from block runs at each corner, including 20 mismatch seeds, and
+agrees with the transistors on sideband rejection within 0.4 dB.
+
 2 Blocks
 ========
 
@@ -179,16 +183,219 @@ doc/crossings.rst.
 5 Performance
 =============
 
+5.1 Summary
+-----------
+
 The table below gives every row of the specification and of the project
-with its figure at each corner. All figures come from the run ``signoff run
-signoff/dapix.toml -j 7`` of 2026-12-20 (31 min on 8 cores, shared with the
-crossing runs), listed per corner in ``build/signoff/dapix/spec/values.csv``.
-In every bench that instantiates lo_core the run simulated Magic's
-extraction of the drawn core (the run folders' cells.spice), marked
-"extracted core" below. The bias, mixers, tank and driver are schematics
-with estimated wire capacitance in every run. signoff's values.csv labels
-these mixed netlists "schematic". No figure comes from the model, which is
-not built.
+with its limit, its worst corner, its margin, where the figure comes from,
+and the run that made it. The runs are listed after the table. "Extracted
+core" means that the run simulated Magic's extraction of the drawn LO core
+(the run folders' cells.spice) with the bias, mixers, tank and driver as
+schematics with estimated wire capacitance. signoff's values.csv labels
+these mixed netlists "schematic". "Model" figures come from the Python
+model of section 6, fed by block runs on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 14 10 9 16 10
+
+   * - Row
+     - Limit
+     - Worst corner
+     - Figure
+     - Margin
+     - Source
+     - Run
+   * - Sideband rejection, 10 MHz tone, tt
+     - >= 30 dB
+     - tt
+     - 49.65
+     - 19.65
+     - extracted core
+     - A
+   * - Sideband rejection, 10 MHz tone, every corner
+     - >= 30 dB
+     - ss_cold
+     - 40.68
+     - 10.68
+     - extracted core
+     - A
+   * - Sideband rejection, worst of 20 seeds, 38.125 MHz, tt
+     - >= 26 dB
+     - tt, seed 18
+     - 38.38
+     - 12.38
+     - extracted core
+     - A
+   * - Carrier rejection, worst of 20 seeds, tt
+     - >= 30 dB
+     - tt, seed 11
+     - 44.95
+     - 14.95
+     - extracted core
+     - A
+   * - Conversion gain
+     - >= 0 dB
+     - ff_rhigh_hot_lv
+     - 2.23
+     - 2.23
+     - extracted core
+     - A
+   * - LO-3fBB counter-intermodulation, tt
+     - <= -35 dBc
+     - tt
+     - -54.56
+     - 19.56
+     - extracted core
+     - A
+   * - Supply current at 1.8 V, tt
+     - <= 30 mA
+     - tt
+     - 25.61
+     - 4.39
+     - extracted core
+     - A
+   * - EVM, 52-subcarrier 64-QAM OFDM, worst of 20 seeds
+     - <= -25 dB
+     - ss_cold (seed 20)
+     - -30.52
+     - 5.52
+     - model
+     - B
+   * - Bias start-up after a 1 us ramp
+     - <= 2 us
+     - ss_cold
+     - 1.18
+     - 0.82
+     - schematic
+     - A
+   * - Constant-gm loop gain, peak
+     - <= -1 dB
+     - ff_hot
+     - -4.64
+     - 3.64
+     - schematic
+     - A
+   * - Sideband rejection (stretch)
+     - >= 35 dB
+     - ss_cold
+     - 40.68
+     - 5.68
+     - extracted core
+     - A
+   * - Output noise at 40 MHz offset (stretch)
+     - <= -135 dBm/Hz
+     - ff_cold_hv
+     - -144.9
+     - 9.9
+     - schematic, .noise estimate
+     - A
+   * - Model against transistors, sideband rejection, tt
+     - within 2 dB
+     - tt
+     - 0.25
+     - 1.75
+     - model and extracted core
+     - A, B
+   * - Model against transistors, sideband rejection, ss_cold
+     - within 2 dB
+     - ss_cold
+     - 0.40
+     - 1.60
+     - model and extracted core
+     - A, B
+   * - Model against transistors, sideband rejection, ff_hot
+     - within 2 dB
+     - ff_hot
+     - 0.13
+     - 1.87
+     - model and extracted core
+     - A, B
+   * - Quadrature error at the limiter-2 outputs
+     - within 2.5 deg
+     - ff_cold_hv
+     - -1.18
+     - 1.32
+     - extracted core
+     - A, C
+   * - LOI at the mixer ports, fundamental
+     - >= 0.6 V
+     - ss_cold
+     - 0.703
+     - 0.103
+     - extracted core
+     - A
+   * - LOQ at the mixer ports, fundamental
+     - >= 0.6 V
+     - ss_cold
+     - 0.712
+     - 0.112
+     - extracted core
+     - A
+   * - LOQ over LOI at the mixer ports
+     - within 0.1 dB
+     - ff_hot
+     - -0.290
+     - -0.190 (unmet)
+     - extracted core
+     - A
+   * - Largest voltage between two terminals of a MOSFET or MIM
+     - <= 1.98 V
+     - ff_cold_hv
+     - 1.977
+     - 0.003
+     - extracted core
+     - A
+   * - Driver drain-current swing over its half-tail
+     - <= 0.6
+     - ss_cold
+     - 0.492
+     - 0.108
+     - extracted core
+     - A
+   * - Network output capacitance difference, P side
+     - within 1 fF
+     - every corner
+     - -0.21
+     - 0.79
+     - extracted layout
+     - C
+   * - Network output capacitance difference, N side
+     - within 1 fF
+     - every corner
+     - -0.45
+     - 0.55
+     - extracted layout
+     - C
+
+The runs are the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 60 34
+
+   * - Run
+     - Command
+     - Date and result
+   * - A
+     - ``signoff run signoff/dapix.toml -j 7``
+     - 2026-12-20, before the model bench was added. No circuit has changed
+       since.
+   * - B
+     - ``signoff sim signoff/dapix.toml model --corner CORNER`` at each of the
+       five corners
+     - 2026-12-20, five runs of about 3 to 6 minutes
+   * - C
+     - ``signoff run signoff/lo_core.toml``
+     - 2026-12-20, SIGNOFF PASS
+   * - D
+     - ``make crossings`` (``python3 -m dapix.crossings run`` then ``report``)
+     - 2026-12-20 and 2026-12-21, doc/crossings.rst
+
+5.2 Figures at each corner
+--------------------------
+
+The table below gives the rows at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -200,145 +407,105 @@ not built.
      - ff_hot
      - ff_rhigh_hot_lv
      - ff_cold_hv
-     - Source
-   * - Sideband rejection, 10 MHz tone
-     - >= 30 dB
+     - Run
+   * - Sideband rejection, 10 MHz tone (dB)
+     - >= 30
      - 49.65
      - 40.68
      - 48.59
      - 48.07
      - 44.98
-     - extracted core
-   * - Sideband rejection, worst of 20 seeds, 38.125 MHz tone
-     - >= 26 dB
-     - 38.38
-     - 
-     - 
-     - 
-     - 
-     - extracted core
-   * - Carrier rejection, worst of 20 seeds
-     - >= 30 dB
-     - 44.95
-     - 
-     - 
-     - 
-     - 
-     - extracted core
-   * - Conversion gain
-     - >= 0 dB
+     - A
+   * - Conversion gain (dB)
+     - >= 0
      - 6.00
      - 4.87
      - 4.56
      - 2.23
      - 7.61
-     - extracted core
-   * - LO-3fBB counter-intermodulation
-     - <= -35 dBc
-     - -54.56
-     - 
-     - 
-     - 
-     - 
-     - extracted core
-   * - Supply current at 1.8 V
-     - <= 30 mA
-     - 25.61
-     - 
-     - 
-     - 
-     - 
-     - extracted core
-   * - EVM, 52-subcarrier 64-QAM OFDM
-     - <= -25 dB
-     - not built
-     - 
-     - 
-     - 
-     - 
-     - model
-   * - Bias start-up settling after a 1 us ramp
-     - <= 2 us
+     - A
+   * - EVM, worst of 20 seeds (dB)
+     - <= -25
+     - -34.33
+     - -30.52
+     - -35.16
+     - -34.28
+     - -33.06
+     - B
+   * - Bias start-up (us)
+     - <= 2
      - 0.95
      - 1.18
      - 0.97
      - 1.09
      - 0.90
-     - schematic
-   * - Constant-gm loop gain, peak
-     - <= -1 dB
+     - A
+   * - Constant-gm loop gain, peak (dB)
+     - <= -1
      - -4.97
      - -5.17
      - -4.64
      - -5.17
      - -4.86
-     - schematic
-   * - Sideband rejection (stretch)
-     - >= 35 dB
-     - 49.65
-     - 40.68
-     - 48.59
-     - 48.07
-     - 44.98
-     - extracted core
-   * - Output noise at 40 MHz offset (stretch)
-     - <= -135 dBm/Hz
+     - A
+   * - Output noise at 40 MHz offset (dBm/Hz)
+     - <= -135
      - -146.0
      - -148.0
      - -146.2
      - -148.2
      - -144.9
-     - schematic, .noise estimate
-   * - Quadrature error at the limiter-2 outputs
-     - within 2.5 deg
+     - A
+   * - Quadrature error at the limiter-2 outputs (deg)
+     - within 2.5
      - -0.37
      - 1.06
      - -0.58
      - 0.24
      - -1.18
-     - extracted core
-   * - LOI at the mixer ports, fundamental
-     - >= 0.6 V
+     - A
+   * - LOI at the mixer ports (V)
+     - >= 0.6
      - 0.947
      - 0.703
      - 1.229
      - 0.883
      - 0.996
-     - extracted core
-   * - LOQ at the mixer ports, fundamental
-     - >= 0.6 V
+     - A
+   * - LOQ at the mixer ports (V)
+     - >= 0.6
      - 0.945
      - 0.712
      - 1.188
      - 0.908
      - 0.978
-     - extracted core
-   * - LOQ over LOI at the mixer ports
-     - within 0.1 dB
+     - A
+   * - LOQ over LOI (dB)
+     - within 0.1
      - -0.013
      - 0.117 (unmet)
      - -0.290 (unmet)
      - 0.237 (unmet)
      - -0.154 (unmet)
-     - extracted core
-   * - Largest voltage between two terminals of a MOSFET or MIM
-     - <= 1.98 V
+     - A
+   * - Largest terminal voltage (V)
+     - <= 1.98
      - 1.798
      - 1.618
      - 1.976
      - 1.618
      - 1.977
-     - extracted core
-   * - Driver drain-current swing over its half-tail
+     - A
+   * - Driver swing share
      - <= 0.6
      - 0.370
      - 0.492
      - 0.218
      - 0.279
      - 0.452
-     - extracted core
+     - A
 
-The same run gives the path figures below at each corner.
+Run A also gives the path figures below at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -380,8 +547,10 @@ The same run gives the path figures below at each corner.
      - 5.91
      - 7.49
 
-The drawn core is signed off by ``signoff run signoff/lo_core.toml`` of
-2026-12-20 (SIGNOFF PASS, 3 min), with the figures below.
+5.3 Drawn core
+--------------
+
+Run C signs off the drawn core with the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -405,15 +574,17 @@ The drawn core is signed off by ``signoff run signoff/lo_core.toml`` of
    * - Planted fault lo_core_detour
      - caught by network_cap_balance_p at +2.53 fF
 
+5.4 Crossings
+-------------
+
 The crossings of the specification's ranges (eleven corners beyond the
 five above, a sine LO and 40 ps edges at the three main corners, and supply
-ramps of 10 ns and 1 ms) were run once by ``make crossings`` on 2026-12-20
-and are recorded in doc/crossings.rst. Over all of them the sideband
-rejection is 37.2 dB or more, the conversion gain 2.23 dB or more, the
-swing share 0.568 or less, the quadrature error within 1.79 degrees, the
-LO swing 0.69 V or more and the largest terminal voltage 1.978 V or less.
-Only the LO balance misses, as at the sign-off corners, by up to 0.456 dB
-(ff_hot with a sine LO).
+ramps of 10 ns and 1 ms) are run D and are recorded in doc/crossings.rst.
+Over all of them the sideband rejection is 37.2 dB or more, the conversion
+gain 2.23 dB or more, the swing share 0.568 or less, the quadrature error
+within 1.79 degrees, the LO swing 0.69 V or more and the largest terminal
+voltage 1.978 V or less. Only the LO balance misses, as at the sign-off
+corners, by up to 0.456 dB (ff_hot with a sine LO). CROSSING_EVM
 
 The output noise is an estimate. ngspice has no periodic noise analysis, so
 the noise bench builds the path from its blocks with both stage-2 limiters
@@ -424,7 +595,221 @@ gives its figure only where the small-signal gain from BBI_P to the output is
 above -10 dB. The loop-gain bench likewise gives its figure only where the
 bias carries current.
 
-6 Measurement
+6 Error and noise model
+=======================
+
+6.1 Equations
+-------------
+
+``dapix.model`` takes the up-converter in complex baseband at the tank. With
+c_I and c_Q each mixer's complex conversion gain, p the transconductor's
+static transfer normalised to unit slope and C the carrier, the tank carries
+
+    z = c_I p_I(I) + c_Q p_Q(Q) + C
+
+Ideal mixers have c_Q = j c_I. Writing c_Q = j c_I G with G = g exp(jp), and
+x = I + jQ, the linear part is z = alpha x + beta x* with
+alpha = c_I (1 + G)/2 and beta = c_I (1 - G)/2, so a tone at +f leaves an
+image at -f and the sideband rejection is
+(1 + 2g cos p + g^2)/(1 - 2g cos p + g^2). The gains are measured at both
+sidebands of a 38.125 MHz tone and taken linear in frequency between them.
+The driver maps the tank envelope to the output by its measured AM-AM and
+AM-PM, y = H(|z|) z. The test tone (10 MHz, 250 mV peak on I and Q) gives
+the sideband rejection, carrier rejection, counter-intermodulation and
+gain. The EVM is that of IEEE 802.11a 64-QAM OFDM (48 data and 4 pilot
+subcarriers at 312.5 kHz, 400 symbols, eight times oversampled) at an
+average power 10 dB below the test tone's, demodulated with ideal timing and
+equalised per subcarrier from the two long training symbols. The output
+noise enters as its expected error power over each subcarrier's bin. The
+carrier falls on the unused centre subcarrier and is given apart. With the
+image alone the EVM is 3.01 dB minus the sideband rejection, because the
+training symbols carry the image into the channel estimate as well.
+
+6.2 Block runs
+--------------
+
+The model bench is one command (``python3 -m dapix.model_bench``) that
+simulates the blocks below at signoff's corner through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, with the LO core extracted, four runs at a time, each in a
+folder of its own. The block figures go to blocks.json in the run folder,
+and the model reads them back from there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 24 58
+
+   * - Runs
+     - Deck
+     - Gives
+   * - tone_i, tone_q
+     - benches/model/upconverter.sp
+     - Each mixer's complex gain at both sidebands, taken alone: a 38.125 MHz
+       tone on one pair, the other at its common mode, the real LO core
+       driving both switch quads, 12 LO cycles of settling and one baseband
+       period recorded at the tank. Also the LO fundamentals at the mixer
+       ports (quadrature error and limiter residual)
+   * - nominal, seed01 to seed20
+     - benches/model/upconverter.sp
+     - The I/Q tone at 152.5 MHz (16 LO cycles), without mismatch and with 20
+       fixed seeds. Each seed's G against the nominal run's multiplies the
+       nominal c_Q, and its carrier bin (offsets and LO leak) becomes C
+   * - held
+     - benches/model/held.sp
+     - The noise bench's path with both stage-2 limiters held: .noise at nine
+       points over fLO +- 8.125 MHz, and each transconductor's static transfer
+       over +-312.5 mV differential
+   * - driver00 to driver13
+     - benches/model/driver.sp
+     - The driver behind the real tank and coils, driven by the mixers'
+       current as a bench source at 14 levels from 50 uA to 4.5 mA peak,
+       giving AM-AM and AM-PM against the tank amplitude. The sweep ends 9 dB
+       or more above the test tone's tank amplitude at every corner
+
+The agreement goals use the nominal blocks. The EVM row takes the worst of
+the nominal part and its 20 seeds, so that a part that just meets the
+mismatch rows (26 dB) would print about -23 dB.
+
+6.3 Results
+-----------
+
+The table below gives the model's figures at each corner from run B, with
+the transistor figures of run A beside those that have one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_rhigh_hot_lv
+     - ff_cold_hv
+   * - Sideband rejection, model (dB)
+     - 49.40
+     - 41.08
+     - 48.72
+     - 48.15
+     - 44.60
+   * - Sideband rejection, transistors (dB)
+     - 49.65
+     - 40.68
+     - 48.59
+     - 48.07
+     - 44.98
+   * - Model minus transistors (dB)
+     - -0.25
+     - 0.40
+     - 0.13
+     - 0.09
+     - -0.38
+   * - EVM, nominal (dB)
+     - -44.02
+     - -37.54
+     - -44.15
+     - -44.33
+     - -37.97
+   * - EVM, worst of 20 seeds (dB)
+     - -34.33 (seed 18)
+     - -30.52 (seed 20)
+     - -35.16 (seed 18)
+     - -34.28 (seed 20)
+     - -33.06 (seed 18)
+   * - Sideband rejection, worst seed, model (dB)
+     - 38.09
+     - 33.68
+     - 38.80
+     - 37.39
+     - 37.74
+   * - Carrier rejection, worst seed, model (dB)
+     - 44.41
+     - 44.24
+     - 43.51
+     - 41.96
+     - 45.21
+   * - Carrier on the centre subcarrier, worst (dBc of the OFDM power)
+     - -33.9
+     - -34.1
+     - -33.1
+     - -31.9
+     - -34.3
+   * - Baseband-referred offset, worst seed (mV)
+     - 1.46
+     - 1.70
+     - 1.46
+     - 2.22
+     - 1.30
+   * - Conversion gain, model and transistors (dB)
+     - 5.87, 6.00
+     - 4.77, 4.87
+     - 4.46, 4.56
+     - 2.10, 2.23
+     - 7.53, 7.61
+   * - Counter-intermodulation, model and transistors (dBc)
+     - -57.1, -54.6
+     - -50.2, -48.4
+     - -64.6, -62.1
+     - -56.9, -49.2
+     - -54.0, -54.4
+   * - LO quadrature error at the mixer ports (deg)
+     - -0.32
+     - 1.16
+     - -0.58
+     - 0.40
+     - -1.15
+   * - LOQ over LOI at the mixer ports (dB)
+     - -0.013
+     - 0.122
+     - -0.283
+     - 0.245
+     - -0.154
+   * - Mixer gain ratio, Q over I (dB)
+     - -0.002
+     - 0.003
+     - -0.051
+     - 0.059
+     - -0.008
+   * - Mixer phase, Q against I (deg)
+     - -0.10
+     - -0.15
+     - 0.28
+     - -0.16
+     - 0.39
+   * - Driver compression at the test tone (dB)
+     - 0.23
+     - 0.21
+     - 0.20
+     - 0.10
+     - 0.66
+   * - Output noise over the channel, estimate (dBm/Hz)
+     - -146.2
+     - -147.7
+     - -146.7
+     - -148.0
+     - -145.4
+
+The model agrees with the transistors on sideband rejection within 0.40 dB
+at every corner, against the goals' 2 dB at tt, ss_cold and ff_hot. The
+EVM is set by the image. The closed form above gives it from the worst
+seed's rejection within 0.2 dB at four corners. At ff_cold_hv, where the
+driver compresses by 0.66 dB at the test tone, the OFDM peaks add 1.7 dB.
+
+6.4 Limits of the model
+-----------------------
+
+The model reads the counter-intermodulation 7.7 dB below the transistors at
+ff_rhigh_hot_lv and within 2.5 dB at the other corners, because it takes
+the mixers' third-order term from the static transfer with the switches
+held and so leaves out the switch quad's own distortion. At 10 dB below the test tone
+that term sits near -75 dBc and does not reach the EVM. The nominal carrier
+rejection of the model (70 to 74 dB) is lower than the path's (81 to 103
+dB), because the short 152.5 MHz record still holds a little of the LO
+coupling's common-mode settling. The carrier of the worst seed (42 to 45 dB)
+is far above both. The mismatch seeds are the model's own draws on its own
+decks, so seed N of the model is not seed N of the mismatch bench. The
+output noise is the .noise estimate with the switches held, as in section
+5.4.
+
+7 Measurement
 =============
 
 Every RF figure comes from coherent transient records. The path bench settles
@@ -446,7 +831,11 @@ after 40 ns of settling. The core bench also prints the plain capacitance on
 the network outputs of the netlist it ran, which for the drawn core is the
 extraction.
 
-7 Layout
+The model bench's tone runs use the same extraction. They settle for 12 LO
+cycles only, since the LO starts at its mean and the baseband at its
+operating point, as in the core bench.
+
+8 Layout
 ========
 
 The LO core is drawn by ``layout/lo_core.py`` with gdstk and written by
@@ -465,20 +854,26 @@ TRAP_N.
 
 .. image:: plots/lo_core_layout.png
 
-8 Plots
+9 Plots
 =======
 
-The plots below are generated files. ``make plots`` writes them from the
-path and core benches at tt, the gm/ID sweep and the layout. The spectrum
-and LO waveforms shown were drawn by ``dapix.plots`` from the tt records of
-the run of section 5.
+The plots below are generated files, each naming the records it came from.
+``make plots`` writes them from the records of a sign-off run (by default
+the last ``signoff run signoff/dapix.toml``). The ones shown were drawn by
+``dapix.plots`` from the tt path and core records and the mismatch post logs
+of run A, and from the five block records of run B.
 
 .. image:: plots/output_spectrum.png
+.. image:: plots/evm_constellation.png
+.. image:: plots/mismatch_seeds.png
+.. image:: plots/driver_am_am.png
 .. image:: plots/lo_waveforms.png
 .. image:: plots/gmid.png
 
-9 Deviations from the plan
-==========================
+The core layout is shown in section 8.
+
+10 Deviations from the plan
+===========================
 
 By calculation from the match values and the coil loss, the output match
 presents about 570 ohm differential at the driver drains rather than 300 to
@@ -503,11 +898,10 @@ p-well to deep n-well junctions on signal nodes are fixed capacitors taken
 from the kit's diode_pw2dn card at the tt bias, because that kit instance
 stalls the transient (doc/failures.rst, 4.10).
 
-10 Open items
+11 Open items
 =============
 
-Every open row and every part not yet built is listed in
-``signoff/pending``, which CI prints: the EVM model and its agreement goals,
-the model fault, and the LO balance. The LO balance misses at four of the
-five corners on the extracted core (-0.290 dB at ff_hot) after three
-recorded attempts (doc/attempts).
+The LO balance is the only open row, listed in ``signoff/pending``, which CI
+prints. It misses at four of the five corners on the extracted core
+(-0.290 dB at ff_hot) after three recorded attempts (doc/attempts), and so
+stands as unmet with its best figure.

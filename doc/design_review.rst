@@ -21,8 +21,8 @@ of the circuit or the benches described in the datasheet.
 
 The table below gives each failing case with its severity, the fix taken, and
 the test or run that covers it. A run named here is a bench of
-``signoff/dapix.toml`` or a test under ``tests/``. Items marked open are
-listed in ``signoff/pending``.
+``signoff/dapix.toml`` or a test under ``tests/``. No finding is left
+open.
 
 .. list-table::
    :header-rows: 1
@@ -57,8 +57,10 @@ listed in ``signoff/pending``.
      - major
      - Output L-match presenting 300 to 400 ohm differential at the drains,
        swing held under 0.6 of the half-tail.
-     - project row driver_drain_swing on the path bench at five corners.
-       The model's AM-AM input is open.
+     - project row driver_drain_swing on the path bench at five corners; the
+       model bench's driver sweep (AM-AM and AM-PM to 9 dB or more above the
+       test tone) at five corners; the model agreement goals; the driver
+       compression curve in the datasheet
    * - 4
      - One floating tank coil gives the Gilbert cells no supply current.
      - major
@@ -99,7 +101,8 @@ listed in ``signoff/pending``.
      - major
      - Each bench's minutes set from its first measured run, no fault on a
        samples row.
-     - bench times in the README's results, the fault targets bias_startup
+     - bench times and CI time in the README; the faults target bias_startup
+       and evm, neither a samples row
    * - 10
      - An AC-coupled 100 ohm bench load between two capacitors floats at DC.
      - minor
@@ -129,8 +132,9 @@ listed in ``signoff/pending``.
      - The model keeps nominal inputs for the agreement goals and adds gain,
        phase and offset mismatch from fixed-seed block runs at each corner
        for EVM.
-     - open (the model is not built yet; the rule stands in the pending row
-       model)
+     - evm row on the model bench at five corners (worst of the nominal
+       part and 20 seeds); tests/test_model.py (worst seed picked in either
+       order, closed-form EVM of an image); the planted fault mixer_q_bias
 
 3 Review of the first landing
 =============================

@@ -272,3 +272,34 @@ ss_cold and 31 mV or more at every slow crossing.
 The runs of 4.1 to 4.5 used a design bench that drove the mixer
 LO ports from trapezoid sources standing in for the limiters. That bench is
 not kept. The path bench covers the same blocks on the real LO core.
+
+5 Model
+=======
+
+5.1 Record one step short of its window (model bench, tt)
+---------------------------------------------------------
+
+The first seed runs stopped exactly at the end of the baseband period, and
+ngspice's last time point fell a hair before it, so the coherent window
+refused every record. Each model run now simulates half an LO cycle past
+its window.
+
+5.2 EVM moving with the noise draw (model tests)
+------------------------------------------------
+
+With the output noise drawn as samples, the EVM at an SNR near 50 dB moved by
+0.3 dB between data seeds however many data symbols were added, because the
+same draw in the two training symbols sets the channel estimate of every
+symbol. The model now adds the noise as its expected error power, once in the
+data symbol and half again through the training symbols.
+
+5.3 Counter-intermodulation low in the model (model bench, ff_rhigh_hot_lv)
+---------------------------------------------------------------------------
+
+The model reads -56.9 dBc at ff_rhigh_hot_lv where the path reads -49.2 dBc,
+and 1.8 to 2.5 dB low at tt, ss_cold and ff_hot. Its third-order term comes
+from each transconductor's static transfer with the switches held, which
+leaves out the switch quad's own distortion at the hot, low-supply corner.
+This is not mended. The counter-intermodulation row is held on the
+transistors, and at 10 dB below the test tone the term does not reach the
+EVM. The figures are those of run B of the datasheet against run A.

@@ -26,15 +26,17 @@ bias (constant-gm, start-up) --> 50 uA to lo_core, each mixer and the driver
 
 ## Results
 
-The table gives every row of the specification with its worst figure over
-the five sign-off corners (tt, ss_cold, ff_hot, and the crossings
-ff_rhigh_hot_lv and ff_cold_hv, defined in the datasheet). The LO core is
-drawn and every bench that instantiates it simulates Magic's extraction of
-it; the bias, mixers, tank and driver are schematics with estimated wire
-capacitance. All figures come from the run `signoff run signoff/dapix.toml`
-of 2026-12-20, listed per corner in `build/signoff/dapix/spec/values.csv`,
-and the drawn core's own figures from `signoff run signoff/lo_core.toml`
-(SIGNOFF PASS) of the same day.
+The table follows section 5.1 of the datasheet (`doc/datasheet.rst`): every
+row of the specification with its worst figure over the five sign-off
+corners (tt, ss_cold, ff_hot, and the crossings ff_rhigh_hot_lv and
+ff_cold_hv, defined in the datasheet). The LO core is drawn and every bench
+that instantiates it simulates Magic's extraction of it, while the bias,
+mixers, tank and driver are schematics with estimated wire capacitance.
+Transistor figures come from the run `signoff run signoff/dapix.toml` of
+2026-12-20 (run A of the datasheet), model figures from `signoff sim
+signoff/dapix.toml model` at each corner of the same day (run B), and the
+drawn core's own figures from `signoff run signoff/lo_core.toml` (run C,
+SIGNOFF PASS).
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
@@ -44,7 +46,8 @@ and the drawn core's own figures from `signoff run signoff/lo_core.toml`
 | Conversion gain | >= 0 dB | 6.00 | 2.23 (ff_rhigh_hot_lv) | extracted core |
 | LO-3fBB counter-intermodulation | <= -35 dBc | -54.6 | | extracted core |
 | Supply current at 1.8 V | <= 30 mA | 25.6 | | extracted core |
-| EVM, 64-QAM OFDM | <= -25 dB | not built | | model |
+| EVM, 64-QAM OFDM, worst of 20 seeds | <= -25 dB | -34.3 | -30.5 (ss_cold) | model |
+| Model against transistors, sideband rejection (goal) | within 2 dB | 0.25 | 0.40 (ss_cold) | model and extracted core |
 | Bias start-up settling | <= 2 us | 0.95 | 1.18 (ss_cold) | schematic |
 | Constant-gm loop gain peak | <= -1 dB | -4.97 | -4.64 (ff_hot) | schematic |
 | Output noise at 40 MHz offset (stretch) | <= -135 dBm/Hz | -146.0 | -144.9 (ff_cold_hv) | schematic, .noise estimate |
@@ -56,9 +59,11 @@ and the drawn core's own figures from `signoff run signoff/lo_core.toml`
 
 The drawn core passes DRC and LVS, its network outputs differ by 0.21 and
 0.45 fF in the extraction, and its planted layout fault is caught. The
-crossings of the specification's ranges, run outside CI by `make
-crossings`, are recorded in `doc/crossings.rst`. The open rows, with their
-best figures, are in `signoff/pending`. The datasheet is `doc/datasheet.rst`.
+planted circuit faults (a bias start-up slip, and the Q mixer's bias mirror
+drawn at half width against the EVM row) are caught. The crossings of the
+specification's ranges, run outside CI by `make crossings`, are recorded in
+`doc/crossings.rst`. The LO balance is the only open row, with three
+recorded attempts, and stands in `signoff/pending` with its best figure.
 
 ## Commands
 
@@ -101,6 +106,7 @@ the schematic did, because Magic gives every finger as a device of its own.
 | mismatch | whole circuit, 38.125 MHz tone, 40 ns settling and 26.2 ns record | 118 to 213 s per seed |
 | stress | whole circuit, 38.125 MHz tone, every node saved | 181 s, 185 s |
 | core | lo_core with the bench LO, loaded by both mixers | 35 s, 37 s |
+| model | 45 block runs, four at a time, then the model | 5 to 6 min with three corners at once (run B) |
 | noise | .noise with the switches held | 1 s |
 | startup | bias from a 1 us supply ramp, 10 us | 2 s, 3 s |
 | bias_loop | constant-gm loop gain, .ac | 1 s |
@@ -117,8 +123,8 @@ SIGNOFF PASS for lo_core.
 | Folder | Contents |
 |---|---|
 | circuit/ | one block per file, hand-written SPICE |
-| benches/ | ngspice decks of the benches and the gm/ID sweep |
-| dapix/ | measurement code (coherent extraction, post scripts, device stress, crossing runs, gm/ID tables, plots) |
+| benches/ | ngspice decks of the benches and the gm/ID sweep, benches/model for the model's block decks |
+| dapix/ | measurement code (coherent extraction, post scripts, device stress, crossing runs, gm/ID tables, plots) and the error and noise model with its bench |
 | layout/ | gdstk script of the LO core and its plot |
 | tests/ | pytest tests, tests/cases for inputs written here, tests/faults for planted faults |
 | signoff/ | the locked limits, the configurations, the pending list, and signoff/crossings for the crossing runs |
