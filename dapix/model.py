@@ -7,9 +7,9 @@ The up-converter is taken in complex baseband at the tank. With I and Q the
 two baseband inputs and c_I, c_Q each mixer's complex conversion gain, the
 tank carries
 
-    z = c_I p_I(I) + c_Q p_Q(Q) + C
+    z = c_I t_I(I) + c_Q t_Q(Q) + C
 
-where p is each transconductor's static transfer normalised to unit slope
+where t is each transconductor's static transfer normalised to unit slope
 and C the carrier. Ideal mixers have c_Q = j c_I, and writing
 c_Q = j c_I G with G = g exp(j p) gives, for x = I + jQ,
 
@@ -223,7 +223,7 @@ def gain_at(gains, f_bb, frequency):
 
 
 def transfer_polynomial(model, name):
-    """Static transfer p(v) = v + k2 v^2 + k3 v^3 of one transconductor.
+    """Static transfer t(v) = v + k2 v^2 + k3 v^3 of one transconductor.
 
     Fitted to the held-switch DC sweep out to 1.25 tone peaks, then
     normalised to unit slope. Returns (k2, k3).
@@ -247,7 +247,7 @@ def apply_transfer(polynomial, voltage):
 
 
 def describing_gain(polynomial, peak):
-    """Fundamental of p(a cos t) over a, the tone's gain through p."""
+    """Fundamental of t(a cos theta) over a, the tone's gain through t."""
     theta = np.linspace(0, 2 * math.pi, 256, endpoint=False)
     output = apply_transfer(polynomial, peak * np.cos(theta))
     return 2 * np.mean(output * np.cos(theta)) / peak

@@ -584,7 +584,10 @@ Over all of them the sideband rejection is 37.2 dB or more, the conversion
 gain 2.23 dB or more, the swing share 0.568 or less, the quadrature error
 within 1.79 degrees, the LO swing 0.69 V or more and the largest terminal
 voltage 1.978 V or less. Only the LO balance misses, as at the sign-off
-corners, by up to 0.456 dB (ff_hot with a sine LO). CROSSING_EVM
+corners, by up to 0.456 dB (ff_hot with a sine LO). The model bench at the
+13 corners of the crossing configuration gives an EVM of -29.4 dB or lower
+(ss_rlow_cold_lv, limit -25 dB), and its sideband rejection lies within
+0.76 dB of the path bench's at every one of them.
 
 The output noise is an estimate. ngspice has no periodic noise analysis, so
 the noise bench builds the path from its blocks with both stage-2 limiters
@@ -602,10 +605,10 @@ bias carries current.
 -------------
 
 ``dapix.model`` takes the up-converter in complex baseband at the tank. With
-c_I and c_Q each mixer's complex conversion gain, p the transconductor's
+c_I and c_Q each mixer's complex conversion gain, t the transconductor's
 static transfer normalised to unit slope and C the carrier, the tank carries
 
-    z = c_I p_I(I) + c_Q p_Q(Q) + C
+    z = c_I t_I(I) + c_Q t_Q(Q) + C
 
 Ideal mixers have c_Q = j c_I. Writing c_Q = j c_I G with G = g exp(jp), and
 x = I + jQ, the linear part is z = alpha x + beta x* with
