@@ -212,6 +212,8 @@ def mixer_gains(model):
         describing = describing_gain(transfer_polynomial(model, name), peak)
         gains[name] = {side: model[name][side] * scale[side] / describing
                        for side in ("upper", "lower")}
+        if min(abs(value) for value in gains[name].values()) == 0:
+            raise ModelError(f"{name}: no conversion gain")
     return gains
 
 
@@ -261,6 +263,8 @@ def lo_figures(lo_i, lo_q):
 
 def image_ratio(wanted, image):
     """G = c_Q/(j c_I) from a single-sideband run's wanted and image tones."""
+    if wanted == 0 or image == -wanted:
+        raise ModelError("single-sideband run with no wanted tone")
     rho = image / wanted
     return (1 - rho) / (1 + rho)
 
@@ -332,6 +336,8 @@ def tone_figures(upconverter, tone=TONE):
     output = upconverter.drive(envelope)
     spectrum = np.fft.fft(output) / count
     wanted, image, carrier, cim3 = (abs(spectrum[index]) for index in (1, -1, 0, -3))
+    if wanted == 0:
+        raise ModelError("no wanted tone at the output")
     floor = 1e-30
     return {
         "sideband_rejection_db": coherent.db(wanted / max(image, floor)),
@@ -499,7 +505,7 @@ def figures(model):
     worst_carrier = worst_case(cases, "carrier_rejection_db", largest=False)
     worst_offset = max(abs(case["offset"]) for case in cases)
 
-    return {
+    result = {
         "sideband_rejection_db": tone["sideband_rejection_db"],
         "carrier_rejection_db": tone["carrier_rejection_db"],
         "cim3_dbc": tone["cim3_dbc"],
@@ -519,3 +525,8 @@ def figures(model):
         "noise_dbm_hz": 10 * math.log10(noise_density(model) / 100 / 1e-3),
         "seeds": len(cases),
     }
+    # A dead block gives zeros that turn into infinities or NaN on the way.
+    bad = [name for name, value in result.items() if not math.isfinite(value)]
+    if bad:
+        raise ModelError(f"not finite: {', '.join(bad)}")
+    return result

@@ -197,6 +197,20 @@ def test_worst_seed_is_picked_by_value_in_either_order(order):
     assert figures["evm_db"] == pytest.approx(model.evm_closed_form_db(expected), abs=0.2)
 
 
+def test_a_dead_driver_fails_rather_than_printing():
+    blocks = record()
+    blocks["driver"]["gain"] = [pair(0.0)] * 4
+    with pytest.raises(model.ModelError):
+        model.figures(model.blocks(blocks))
+
+
+def test_a_dead_mixer_fails_rather_than_printing():
+    blocks = record()
+    blocks["tone"]["mixer_i"] = {"upper": pair(0.0), "lower": pair(0.0)}
+    with pytest.raises(model.ModelError):
+        model.figures(model.blocks(blocks))
+
+
 # ---------------------------------------------------------------------------
 # Block records
 # ---------------------------------------------------------------------------
