@@ -391,6 +391,12 @@ The runs are the following.
    * - D
      - ``make crossings`` (``python3 -m dapix.crossings run`` then ``report``)
      - 2026-12-20 and 2026-12-21, doc/crossings.rst
+   * - CI
+     - ``.ci/run`` in a clean clone of 2c1678a with an empty HOME
+     - 2026-12-21, 30 min, SIGNOFF OPEN for dapix (the LO balance only) and
+       SIGNOFF PASS for lo_core. Every figure of runs A and B came out the
+       same to the printed digits, and both planted circuit faults were
+       caught (EVM -23.5 to -19.3 dB under mixer_q_bias)
 
 5.2 Figures at each corner
 --------------------------

@@ -106,17 +106,20 @@ the schematic did, because Magic gives every finger as a device of its own.
 | mismatch | whole circuit, 38.125 MHz tone, 40 ns settling and 26.2 ns record | 118 to 213 s per seed |
 | stress | whole circuit, 38.125 MHz tone, every node saved | 181 s, 185 s |
 | core | lo_core with the bench LO, loaded by both mixers | 35 s, 37 s |
-| model | 45 block runs, four at a time, then the model | 5 to 6 min with three corners at once (run B) |
+| model | 45 block runs, four at a time, then the model | 5 to 6 min with three corners at once (run B), 7 to 8 min in CI |
 | noise | .noise with the switches held | 1 s |
 | startup | bias from a 1 us supply ramp, 10 us | 2 s, 3 s |
 | bias_loop | constant-gm loop gain, .ac | 1 s |
 
 The whole `signoff run signoff/dapix.toml` took 31 min in that run, and
-`signoff run signoff/lo_core.toml` 3 min. `.ci/run` in a clean clone with
-an empty HOME, alone on the machine, took 12 min 19 s on 2026-12-20, of
-which the spec check of `signoff/dapix.toml` took 11 min. It ended with
-SIGNOFF OPEN for dapix (every failure listed in `signoff/pending`) and
-SIGNOFF PASS for lo_core.
+`signoff run signoff/lo_core.toml` 3 min. `.ci/run` in a clean clone of
+2c1678a with an empty HOME, alone on the machine, took 30 min 0 s on
+2026-12-21: pytest 9 s, the spec check of `signoff/dapix.toml` 1127 s (the
+model bench 424 to 469 s per corner, five corners at once), its two planted
+faults 602 s, and `signoff/lo_core.toml` under a minute. It ended with
+SIGNOFF OPEN for dapix (the LO balance, listed in `signoff/pending`, is the
+only failure) and SIGNOFF PASS for lo_core, and repeated every figure of
+runs A and B of the datasheet to the printed digits.
 
 ## Layout of the repository
 
