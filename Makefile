@@ -21,6 +21,8 @@ gmid:
 gds:
 	mkdir -p build/gds
 	$(PYTHON) layout/lo_core.py build/gds/lo_core.gds
+	signoff extract signoff/lo_core.toml lo_core
+	$(PYTHON) -m dapix.fingers build/extracted/lo_core.spice build/gds/lo_core_merged.spice
 
 # Main job: the whole path at typical
 path:
