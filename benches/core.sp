@@ -45,8 +45,8 @@ rbbip   bbsrc bbip 50
 rbbin   bbsrc bbin 50
 rbbqp   bbsrc bbqp 50
 rbbqn   bbsrc bbqn 50
-xmxi    vdd 0 ibmi loip loin bbip bbin vdd vdd mixer
-xmxq    vdd 0 ibmq loqp loqn bbqp bbqn vdd vdd mixer
+xmxi    vdd 0 ibmi loip loin bbip bbin vdd vdd comi_p comi_n mixer
+xmxq    vdd 0 ibmq loqp loqn bbqp bbqn vdd vdd comq_p comq_n mixer
 
 .control
 set num_threads=1

@@ -38,8 +38,8 @@ rbqp  bqp_src bbq_p 50
 rbqn  bqn_src bbq_n 50
 
 * Mixers, tank, driver and coils as at the top level
-xmxi  vdd 0 ib_mxi loi_p loi_n bbi_p bbi_n out_p out_n mixer
-xmxq  vdd 0 ib_mxq loq_p loq_n bbq_p bbq_n out_p out_n mixer
+xmxi  vdd 0 ib_mxi loi_p loi_n bbi_p bbi_n out_p out_n comi_p comi_n mixer
+xmxq  vdd 0 ib_mxq loq_p loq_n bbq_p bbq_n out_p out_n comq_p comq_n mixer
 xtank vdd 0 out_p out_n tank
 xdrv  vdd 0 ib_drv out_p out_n d_p d_n rf_p rf_n driver
 xltank_p vdd out_p 0 coil l=2n

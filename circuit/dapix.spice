@@ -14,8 +14,8 @@
 xbias  VDD VSS ib_lo ib_mxi ib_mxq ib_drv                          bias
 xlo    VDD VSS ib_lo LO_P LO_N lc_p lc_n trap_p trap_n
 +      loi_p loi_n loq_p loq_n                                     lo_core
-xmxi   VDD VSS ib_mxi loi_p loi_n BBI_P BBI_N out_p out_n          mixer
-xmxq   VDD VSS ib_mxq loq_p loq_n BBQ_P BBQ_N out_p out_n          mixer
+xmxi   VDD VSS ib_mxi loi_p loi_n BBI_P BBI_N out_p out_n comi_p comi_n mixer
+xmxq   VDD VSS ib_mxq loq_p loq_n BBQ_P BBQ_N out_p out_n comq_p comq_n mixer
 xtank  VDD VSS out_p out_n                                         tank
 xdrv   VDD VSS ib_drv out_p out_n d_p d_n RF_P RF_N                driver
 

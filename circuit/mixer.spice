@@ -2,7 +2,8 @@
 * mixer.spice  Gilbert cell with degenerated transconductor
 * ---------------------------------------------------------------------------
 
-.subckt mixer VDD VSS IB LO_P LO_N BB_P BB_N OUT_P OUT_N
+* COM_P and COM_N, the switch-quad sources, are ports for the trim DAC.
+.subckt mixer VDD VSS IB LO_P LO_N BB_P BB_N OUT_P OUT_N COM_P COM_N
 
 * ------------------------------- tail mirror -------------------------------
 
