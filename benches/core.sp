@@ -7,6 +7,7 @@ core bench: lo_core with the bench LO, loaded by the two mixers
 .include lo_source.spice
 .include ../circuit/bias.spice
 .include ../circuit/mixer.spice
+.include ../circuit/leak_detector_load.spice
 
 * ------------------------------ parameters ---------------------------------
 .param flo   = 2.44e9
@@ -23,7 +24,7 @@ vblocks vblk 0    {vdd}
 rblocks vblk vdd  0.1
 
 * Bias block, its unused driver output loaded like the driver's input diode
-xbias   vdd 0 ib ibmi ibmq ibdrv bias
+xbias   vdd 0 ib ibmi ibmq ibdrv ibdaci ibdacq ibdet ibcmp bias
 xdrvdio ibdrv ibdrv 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6
 
 * ------------------------------ LO source ----------------------------------
@@ -47,6 +48,10 @@ rbbqp   bbsrc bbqp 50
 rbbqn   bbsrc bbqn 50
 xmxi    vdd 0 ibmi loip loin bbip bbin vdd vdd comi_p comi_n mixer
 xmxq    vdd 0 ibmq loqp loqn bbqp bbqn vdd vdd comq_p comq_n mixer
+
+* ------------------------------ detector load ------------------------------
+* The leak detector off, as in normal operation, its tap at VDD
+xdet    vdd 0 vdd vdd loip loin loqp loqn leak_detector_load
 
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
 * ---------------------------------------------------------------------------
 * path_stimulus.spice  drive and load of the whole-path benches
 * ---------------------------------------------------------------------------
-* The including deck sets fbb, the baseband tone in Hz.
+* The including deck sets fbb, the baseband tone in Hz, and includes the
+* trim pins (held_pins.spice in normal operation).
 
 .include ../circuit/dapix.spice
 .include lo_source.spice
@@ -34,4 +35,6 @@ rbqn  bqn_src bbq_n 50
 rlp   rf_p 0 50
 rln   rf_n 0 50
 
-xdut  vdd 0 lo_p lo_n bbi_p bbi_n bbq_p bbq_n rf_p rf_n dapix
+xdut  vdd 0 lo_p lo_n bbi_p bbi_n bbq_p bbq_n rf_p rf_n
++     code_i7 code_i6 code_i5 code_i4 code_i3 code_i2 code_i1 code_i0
++     code_q7 code_q6 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0 dapix_idle

@@ -16,7 +16,7 @@ startup.sp  bias start-up from a 1 us supply ramp
 .csparam tmax  = {max(2n, tramp/5000)}
 vramp    ramp    0       pwl(0 0 {tramp} {vdd})
 rramp    ramp    vdd_ut  0.1
-xut      vdd_ut  0       ut_lo ut_mxi ut_mxq ut_drv bias
+xut      vdd_ut  0       ut_lo ut_mxi ut_mxq ut_drv ut_daci ut_dacq ut_det ut_cmp bias
 
 * sense and input diodes
 vsut     ut_lo   ut_d1   0
@@ -24,6 +24,8 @@ xut_l1   ut_d1   ut_d1   0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2
 xut_l2   ut_mxi  ut_mxi  0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xut_l3   ut_mxq  ut_mxq  0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xut_l4   ut_drv  ut_drv  0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xut_l5   ut_daci ut_daci 0 0  sky130_fd_pr__nfet_01v8 w=13.44 l=20 nf=32 ad=1.95 as=1.95 pd=22.4 ps=22.4
+xut_l6   ut_dacq ut_dacq 0 0  sky130_fd_pr__nfet_01v8 w=13.44 l=20 nf=32 ad=1.95 as=1.95 pd=22.4 ps=22.4
 
 * ===========================================================================
 * Held bias, steady supply
@@ -31,7 +33,7 @@ xut_l4   ut_drv  ut_drv  0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2
 
 vsteady  steady  0       {vdd}
 rsteady  steady  vdd_h   0.1
-xh       vdd_h   0       h_lo h_mxi h_mxq h_drv bias
+xh       vdd_h   0       h_lo h_mxi h_mxq h_drv h_daci h_dacq h_det h_cmp bias
 
 * sense and input diodes
 vsh      h_lo    h_d1    0
@@ -39,6 +41,8 @@ xh_l1    h_d1    h_d1    0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2
 xh_l2    h_mxi   h_mxi   0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xh_l3    h_mxq   h_mxq   0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xh_l4    h_drv   h_drv   0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xh_l5    h_daci  h_daci  0 0  sky130_fd_pr__nfet_01v8 w=13.44 l=20 nf=32 ad=1.95 as=1.95 pd=22.4 ps=22.4
+xh_l6    h_dacq  h_dacq  0 0  sky130_fd_pr__nfet_01v8 w=13.44 l=20 nf=32 ad=1.95 as=1.95 pd=22.4 ps=22.4
 
 * The held bias is forced into its running state rather than left to its own
 * start-up, so that a start-up fault still leaves a design current to judge by.

@@ -8,6 +8,7 @@ DAPIX device stress, whole path with the 38.125 MHz tone
 
 .param fbb = 38.125e6
 .include path_stimulus.spice
+.include held_pins.spice
 
 .control
 set num_threads=1

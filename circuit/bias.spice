@@ -45,6 +45,18 @@ cw_drv  IB_DRV  VSS  3f
 * Bias
 * ===========================================================================
 
-.subckt bias VDD VSS IB_LO IB_MXI IB_MXQ IB_DRV
+.subckt bias VDD VSS IB_LO IB_MXI IB_MXQ IB_DRV IB_DACI IB_DACQ IB_DET IB_CMP
 xcore   VDD VSS IB_LO IB_MXI IB_MXQ IB_DRV pg pg bias_open
+
+* trim references, mirrored from the core's PG line
+xp_daci IB_DACI pg   VDD  VDD  sky130_fd_pr__pfet_01v8   w=6    l=2   nf=1   ad=1.74   as=1.74   pd=12.58   ps=12.58    $ 3.1 uA, one finger of xp_dio
+xp_dacq IB_DACQ pg   VDD  VDD  sky130_fd_pr__pfet_01v8   w=6    l=2   nf=1   ad=1.74   as=1.74   pd=12.58   ps=12.58    $ same as xp_daci
+xp_det  IB_DET  pg   VDD  VDD  sky130_fd_pr__pfet_01v8   w=38.4 l=2   nf=8   ad=5.57   as=6.96   pd=40.7    ps=50.3     $ 20 uA, 0.8 times xp_dio
+xp_cmp  IB_CMP  pg   VDD  VDD  sky130_fd_pr__pfet_01v8   w=9.6  l=2   nf=2   ad=2.09   as=2.09   pd=15.3    ps=15.3     $ 5 uA, 0.2 times xp_dio
+
+* wire estimates, 0.1 fF/um
+cw_daci IB_DACI VSS  3f
+cw_dacq IB_DACQ VSS  3f
+cw_det  IB_DET  VSS  3f
+cw_cmp  IB_CMP  VSS  3f
 .ends bias

@@ -232,3 +232,112 @@ datasheet) and from ``make crossings`` (doc/crossings.rst).
      - minor
      - The note names startup.settle_us.
      - reading of tests/faults/bias_startup.patch
+
+4 Review of the trim plan
+=========================
+
+The carrier-leak trim was reviewed before design work by a reviewer who read
+the specification, the plan, the tool notes and the landed netlists and
+datasheet, and then by turning the sequence into a testbench and a reference
+sequence run in Icarus over fixed-seed cases (T6 to T11). The table below
+gives each case with the fix taken and the test or run that covers it.
+Figures named here come from the runs that section 12 of the datasheet
+lists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A detector on RF_P/N saw the carrier through the driver and the
+       output match, about 70 degrees off the DACs' axes, and the
+       alternating passes diverged to a rail.
+     - blocker
+     - The detector taps the tank. Its axes are rotated by a fixed 0.367
+       weighting of the other down-mixer (20 degrees), chosen from the
+       tank's phase over the corners. The passes run in rounds.
+     - trim_axis_angle row of the trim bench at every corner; logic bench
+       cases range_*deg at 0, 15, 30 and 35 degrees
+   * - T2
+     - A sign-driven search ends within 1 + e LSB, and the offset-binary
+       DAC sat half an LSB off at mid-scale.
+     - major
+     - Decision error e (residual offset plus 3.5 sigma, referred to the
+       undoubled carrier) held to 1/4 LSB; eight bits with an LSB of
+       0.10 mV or less and a range of 4 mV or more; fixed units on COM_N
+       and COM_P so that mid-scale is zero.
+     - dac_lsb, dac_range, dac_step_error and dac_mid_error rows (every
+       corner and 20 seeds); trim_decision_error and
+       trim_carrier_rejection rows
+   * - T3
+     - A START before the LO or bias, or a stuck comparator, drove both
+       codes to a rail with DONE and no sign of failure.
+     - major
+     - The final check of section 9.4 returns both codes to mid-scale with
+       TRIM_FAIL.
+     - logic bench cases no_lo, no_dac, stuck0, stuck1 and noise_only
+   * - T4
+     - The trim bench as first planned took CI to 49 to 84 minutes.
+     - major
+     - Nominal part at every corner and four seeds at tt only, seeds with
+       the trim idle (dapix_idle), the search in Icarus, one tone run per
+       part. The extracted core is simulated with its fingers merged.
+     - the CI time recorded in the README
+   * - T5
+     - (a) Codes and controls could not reach the analog top without
+       sources on inner nets. (b) The decision noise was absent from
+       noiseless transients.
+     - major
+     - The analog top takes CODE_I, CODE_Q, CHOP, SEL_Q, AZ, LATCH and
+       DET_EN as pins and gives CMP. The decision noise is a .noise
+       estimate (benches/detector/det_noise.sp) drawn as a seeded noise in
+       the search.
+     - trim bench (leak run through the pins, noise deck at each part)
+   * - T6
+     - A response check at mid-scale +-32 codes failed in-range leaks, and
+       beyond-range leaks could not be told from a dead DAC.
+     - major
+     - No check before the search; the final check of three decisions at
+       +-8 codes on each axis. The logic also requires the right
+       direction (the +8 group reads above, the -8 group below).
+     - logic bench cases beyond, no_lo, no_dac, stuck and noise_only
+   * - T7
+     - Passes I, Q, I left up to 2 LSB per axis at 15 to 35 degrees.
+     - major
+     - Rounds of an I and a Q pass until a round moves no code.
+     - logic bench cases range_*deg
+   * - T8
+     - The decision error's reference, DONE and TRIM_FAIL in reset and
+       the loop model's DAC mismatch were not stated.
+     - minor
+     - As fixed in the plan; the loop model has binary-weighted steps
+       with errors and a detector offset that only the chopper removes.
+     - logic bench reset tests reset_at_* and the budget_offset and
+       budget_noise cases
+   * - T9
+     - Ten of 1,280 cases ended over the bound near a rail and at the
+       mid-scale carry; a held code at a rail failed the check by
+       clamping; a 64-clock wait was under 2 us at 40 MHz.
+     - major
+     - 2.5 LSB budget, ten rounds, windows shifted inside the range, the
+       rail rule, an 80-clock wait.
+     - logic bench cases rail_* and carry_*
+   * - T10
+     - Leaks 8 to 9 codes from a rail and large leaks at 30 and 35
+       degrees failed.
+     - major
+     - Windows of 8, 8, 7, 6, 5, 4 and then 3 bits; in range means 16
+       codes from either rail; DONE within 880 clocks.
+     - logic bench cases large_* and rail_*
+   * - T11
+     - Five 35-degree cases cycled between two code pairs and ended at
+       2.54 to 2.92 LSB.
+     - major
+     - The midpoint of the tenth round's start and end.
+     - logic bench cases at 35 degrees that run ten rounds (57 cases take
+       the midpoint path)

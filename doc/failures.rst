@@ -303,3 +303,57 @@ leaves out the switch quad's own distortion at the hot, low-supply corner.
 This is not mended. The counter-intermodulation row is held on the
 transistors, and at 10 dB below the test tone the term does not reach the
 EVM. The figures are those of run B of the datasheet against run A.
+
+6 Carrier-leak trim
+===================
+
+6.1 Whole-circuit runs five times slower with the first trim DAC (path, tt)
+---------------------------------------------------------------------------
+
+The first DAC drew every unit current source as a device of its own, 115
+MOSFETs each, and a 15 ns slice of the path bench took 102 s of CPU against
+12 s without the trim (29 s without the DACs alone). ngspice evaluates every
+instance at every iteration, so the time follows the count of MOSFET
+instances, whether they move or not. The DAC now builds each bit as one
+instance whose m and mult carry the bit's whole area, so that the kit's
+mismatch still scales with it, with one shared cascode per COM node: 56
+instances, 30 s for the same slice.
+
+6.2 COM load unequal and over 10 fF (dac, ff_rhigh_hot_lv)
+----------------------------------------------------------
+
+With eight switch drains on each COM node, the on switches fell into triode
+where COM sits low, and the load reached 10.57 fF with 5.28 fF between P and
+N. The switches now sit under one cascode per side, so each COM node sees one
+cascode drain at every code: 4.26 fF or less and 0.057 fF apart at every
+corner.
+
+6.3 A 30-device DAC settles in 400 ns (dac settling bench, tt and ss_cold)
+--------------------------------------------------------------------------
+
+A cut to 30 instances (one switch per bit, the off current parked into VDD)
+kept every DC figure but took 404 ns (tt) and 445 ns (ss_cold) to settle to
+1/8 LSB after a step from code 0 to 255, against the two clocks of a
+decision, because many cell drains moving at once kick the shared gate line.
+It was not taken; the 56-instance DAC settles its mid-scale step in 13.7 ns
+or less.
+
+6.4 Untrimmed benches 4.8 times slower with the whole detector (path, tt)
+--------------------------------------------------------------------------
+
+With both DACs, the detector (53 MOSFETs) and the comparator (66) the path
+bench's slice took 58 s against 12 s, which would take CI past an hour. The
+specification's untrimmed benches now simulate ``dapix_idle``: the same
+up-converter and DACs with the detector reduced to what the tank and the LO
+ports see of it while DET_EN is low (``leak_detector_load``: its tap MIMs, the
+input pair's gates and the eight down-mixer switches). The trim bench's leak
+run simulates ``dapix`` whole.
+
+6.5 DAC output slow after power-up (DAC start-up, tt)
+-----------------------------------------------------
+
+After a 1 us supply ramp the 56-instance DAC's output took 14.8 us to come
+within 1/8 LSB, because its cell gate line (about 50 pF) charges from the
+3.1 uA reference. The search starts 80 clocks (2.5 us at 32 MHz) after
+START. This is not mended: the radio must hold START for 15 us after the
+supply, and the item stands in signoff/pending.

@@ -20,7 +20,7 @@ vsup  vsupply 0  {vdd}
 rsup  vsupply vdd 0.1
 
 * Bias, its mixer and LO outputs loaded by diodes as in their blocks
-xbias  vdd 0 ib_lo ib_mxi ib_mxq ib_drv bias
+xbias  vdd 0 ib_lo ib_mxi ib_mxq ib_drv ib_daci ib_dacq ib_det ib_cmp bias
 xdlo   ib_lo  ib_lo  0 0 sky130_fd_pr__nfet_01v8 w=2  l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdmxi  ib_mxi ib_mxi 0 0 sky130_fd_pr__nfet_01v8 w=61 l=1   nf=4 ad=8.8  as=13.2 pd=63.6 ps=95.4
 xdmxq  ib_mxq ib_mxq 0 0 sky130_fd_pr__nfet_01v8 w=61 l=1   nf=4 ad=8.8  as=13.2 pd=63.6 ps=95.4

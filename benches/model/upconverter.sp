@@ -8,6 +8,7 @@ DAPIX model block run: LO core, mixers and tank with a chosen baseband
 
 .include ../../circuit/dapix.spice
 .include ../lo_source.spice
+.include ../held_pins.spice
 .include params.spice
 .csparam tstart = {tstart}
 .csparam tstop  = {tstop}
@@ -37,7 +38,9 @@ rbqn  bqn_src bbq_n 50
 rlp   rf_p 0 50
 rln   rf_n 0 50
 
-xdut  vdd 0 lo_p lo_n bbi_p bbi_n bbq_p bbq_n rf_p rf_n dapix
+xdut  vdd 0 lo_p lo_n bbi_p bbi_n bbq_p bbq_n rf_p rf_n
++     code_i7 code_i6 code_i5 code_i4 code_i3 code_i2 code_i1 code_i0
++     code_q7 code_q6 code_q5 code_q4 code_q3 code_q2 code_q1 code_q0 dapix_idle
 
 .control
 set num_threads=1

@@ -22,7 +22,22 @@ BBQ_P/N ------------------------------------------------------------------------
                                                                                 |
                                                           [cascode driver, output L-match] --> RF_P/N (100 ohm diff)
 bias (constant-gm, start-up) --> 50 uA to lo_core, each mixer and the driver
+
+carrier-leak trim:
+  CODE_I[7:0] --> trim DAC at mixer I's switch sources (COM_P/N)
+  CODE_Q[7:0] --> trim DAC at mixer Q's switch sources (COM_P/N)
+  tank --[tap]--[chopper]--[LOI and LOQ down-mixers]--[gain, low-pass]--[auto-zeroed comparator]--> CMP
+  rtl/trim.sv (CLK, RST_N, START) --> codes, CHOP, SEL_Q, AZ, LATCH, DET_EN; DONE, TRIM_FAIL
 ```
+
+The carrier-leak trim adds an 8-bit current DAC at each mixer's switch
+sources, a detector on the tank with an auto-zeroed comparator, and the trim
+logic, a macro of sky130_fd_sc_hd cells that searches both codes after START.
+The analog top takes the codes and controls as pins and gives CMP. The
+specification's untrimmed benches hold both codes at mid-scale with the
+detector off and simulate `dapix_idle`, in which the detector is reduced to
+its load on the tank and the LO ports; the trim bench simulates `dapix`
+whole.
 
 ## Results
 
@@ -88,8 +103,9 @@ The project needs `signoff`, the sign-off command installed on the design
 machines, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF
 OPEN` means that every failure is listed in `signoff/pending`. It also needs
 ngspice, Magic, netgen and KLayout (for the drawn core's DRC, LVS and
-extraction), the sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy,
-scipy, pytest and gdstk. The plots (`make plots`) also use matplotlib and
+extraction), Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME` (for the trim logic), the sky130A PDK under `$PDK_ROOT`,
+and Python 3 with numpy, scipy, pytest and gdstk. The plots (`make plots`) also use matplotlib and
 KLayout's Python module.
 
 ## Bench times
