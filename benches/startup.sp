@@ -24,8 +24,10 @@ xut_l1   ut_d1   ut_d1   0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2
 xut_l2   ut_mxi  ut_mxi  0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xut_l3   ut_mxq  ut_mxq  0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xut_l4   ut_drv  ut_drv  0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xut_l5   ut_daci ut_daci 0 0  sky130_fd_pr__nfet_01v8 w=13.44 l=20 nf=32 ad=1.95 as=1.95 pd=22.4 ps=22.4
-xut_l6   ut_dacq ut_dacq 0 0  sky130_fd_pr__nfet_01v8 w=13.44 l=20 nf=32 ad=1.95 as=1.95 pd=22.4 ps=22.4
+* DAC references, 0.5 um fingers as in the DAC (the 0.42 um bin of L = 20 um
+* leaves the operating point singular at ss)
+xut_l5   ut_daci ut_daci 0 0  sky130_fd_pr__nfet_01v8 w=21 l=20 nf=42 ad=3.05 as=3.05 pd=44.9 ps=44.9
+xut_l6   ut_dacq ut_dacq 0 0  sky130_fd_pr__nfet_01v8 w=21 l=20 nf=42 ad=3.05 as=3.05 pd=44.9 ps=44.9
 
 * ===========================================================================
 * Held bias, steady supply
@@ -41,8 +43,9 @@ xh_l1    h_d1    h_d1    0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2
 xh_l2    h_mxi   h_mxi   0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xh_l3    h_mxq   h_mxq   0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xh_l4    h_drv   h_drv   0 0  sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xh_l5    h_daci  h_daci  0 0  sky130_fd_pr__nfet_01v8 w=13.44 l=20 nf=32 ad=1.95 as=1.95 pd=22.4 ps=22.4
-xh_l6    h_dacq  h_dacq  0 0  sky130_fd_pr__nfet_01v8 w=13.44 l=20 nf=32 ad=1.95 as=1.95 pd=22.4 ps=22.4
+* DAC references
+xh_l5    h_daci  h_daci  0 0  sky130_fd_pr__nfet_01v8 w=21 l=20 nf=42 ad=3.05 as=3.05 pd=44.9 ps=44.9
+xh_l6    h_dacq  h_dacq  0 0  sky130_fd_pr__nfet_01v8 w=21 l=20 nf=42 ad=3.05 as=3.05 pd=44.9 ps=44.9
 
 * The held bias is forced into its running state rather than left to its own
 * start-up, so that a start-up fault still leaves a design current to judge by.

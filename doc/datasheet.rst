@@ -910,7 +910,203 @@ stalls the transient (doc/failures.rst, 4.10).
 11 Open items
 =============
 
-The LO balance is the only open row, listed in ``signoff/pending``, which CI
-prints. It misses at four of the five corners on the extracted core
-(-0.290 dB at ff_hot) after three recorded attempts (doc/attempts), and so
-stands as unmet with its best figure.
+The open rows and parts are listed in ``signoff/pending``, which CI prints.
+The LO balance misses at four of the five corners on the extracted core
+(-0.290 dB at ff_hot) after three recorded attempts (doc/attempts) and stands
+as out of reach with its best figure. The trim rows of section 12.5 that miss
+stand there with their cause, as do the closed loop of section 12.7, the
+axis angle at the crossings, and the DAC's start-up time (doc/failures.rst,
+6.5).
+
+12 Carrier-leak trim
+====================
+
+12.1 Loop
+---------
+
+A current DAC at each mixer's switch sources adds a DC current between COM_P
+and COM_N. The switches commutate it like the transconductor's own current,
+so each code moves the carrier at the RF port along its mixer's LO phase, and
+the two codes cancel any leak within their range. A detector taps the tank,
+swaps the tapped pair with CHOP, down-converts it with LOI and with LOQ, and
+after gain and a low-pass drives an auto-zeroed comparator. The trim logic
+(``rtl/trim.sv``) searches both codes from the comparator's decisions, checks
+that the loop responds, holds the codes and turns the detector off.
+
+The chopper changes the sign of the carrier's term and of nothing after it,
+so each decision auto-zeroes the comparator with CHOP low and compares with
+CHOP high: the comparator sees twice the carrier's projection and none of the
+offsets behind the chopper. CMP high means that the projection on the
+selected axis is positive, that is the code under trial is above its ideal
+value.
+
+12.2 Analog top
+---------------
+
+The top cell ``dapix`` adds the pins below to those of section 3. The
+benches drive them as the logic does, through 50 ohm with 1 ns edges at CMOS
+levels. The specification's untrimmed benches hold both codes at mid-scale
+with the detector off, and simulate ``dapix_idle`` (section 12.6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - CODE_I7 to CODE_I0, CODE_Q7 to CODE_Q0
+     - in
+     - DAC codes, offset binary, 128 is zero correction
+   * - CHOP
+     - in
+     - swaps the tapped pair ahead of the down-mixers
+   * - SEL_Q
+     - in
+     - low: I axis, high: Q axis
+   * - AZ, LATCH
+     - in
+     - comparator auto-zero, and its decision on the rising edge
+   * - DET_EN
+     - in
+     - detector and comparator on; under 1 uA when low
+   * - CMP
+     - out
+     - decision, held until the next LATCH
+
+The trim blocks are listed below with their currents at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - File
+     - Contents
+   * - trim_dac
+     - trim_dac.spice
+     - 8-bit offset-binary current steering, each bit one instance of L = 40 um (two 20 um devices in series) whose m carries its whole area, one cascode per COM node, fixed units so that mid-scale is zero; 3.1 uA reference from the bias
+   * - leak_detector
+     - leak_detector.spice
+     - tap MIMs on the tank, transconductor, chopper, I and Q down-mixers, axis rotation by 0.367 of the other quad, gain and low-pass; 20 uA reference
+   * - comparator
+     - comparator.spice
+     - two auto-zeroed preamplifier stages and a latch; 5 uA reference
+   * - leak_detector_load
+     - leak_detector_load.spice
+     - the idle detector's load on the tank and the LO ports, for dapix_idle
+
+12.3 Trim logic
+---------------
+
+The logic is a macro of sky130_fd_sc_hd cells. Its ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - CLK
+     - in
+     - 16 to 40 MHz, 32 MHz nominal; every register runs on a gated copy
+   * - RST_N
+     - in
+     - asynchronous reset, low active, released through two flip-flops
+   * - START
+     - in
+     - asynchronous; a rising edge, through three flip-flops, starts a search; ignored after DONE until reset
+   * - CMP
+     - in
+     - comparator decision, sampled at the clock edge that ends the decide step
+   * - DONE
+     - out
+     - codes held, clock gated, detector off
+   * - TRIM_FAIL
+     - out
+     - high with DONE when the final check fails; both codes are then 128
+   * - CODE_I[7:0], CODE_Q[7:0]
+     - out
+     - offset binary, 128 in reset
+   * - CHOP, SEL_Q, AZ, LATCH, DET_EN
+     - out
+     - detector and comparator controls, each straight from a register
+
+The sequence is given below. Each decision is apply 2 clocks, auto-zero 2
+(CHOP low, AZ high), compare 2 (CHOP high) and decide 1 (LATCH high), and the
+next trial code is set at the edge that samples CMP.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Clocks
+     - Action
+   * - Reset
+     - none
+     - codes 128; DET_EN, DONE, TRIM_FAIL and the controls low
+   * - Wait
+     - 3 + 80
+     - START synchronised, then DET_EN high while the bias and detector settle
+   * - Rounds
+     - 7 per decision
+     - at most ten rounds of an I pass and a Q pass, windows of 8, 8, 7, 6, 5, 4 and then 3 bits about the held code, shifted inside 0 to 255; the search stops after the first 3-bit round that moves neither code, and where round ten still moves, each code goes to the midpoint of that round's start and end
+   * - Check
+     - 84
+     - on each axis three decisions at the held code plus 8, which must read above, and three at minus 8, which must read below; a held code within 8 codes of a rail fails
+   * - Done
+     - at most 867 after START
+     - clock gated; codes held, or 128 and 128 with TRIM_FAIL
+
+12.4 Verification
+-----------------
+
+The search at transistor level takes 15 to 28 us of the whole circuit, too
+long for CI at every corner, so CI runs the logic against figures taken from
+transistor runs. The benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Kind
+     - What it does
+   * - logic
+     - command, no corners
+     - ``dapix.logic_bench``: Icarus runs rtl/trim.sv and the gate netlist of the stock flow's synthesis in ``benches/logic/trim_tb.sv`` around a model of the loop (leak, binary-weighted DAC steps with errors up to 0.5 LSB, axis angles of 0, 15, 30 and 35 degrees, a detector offset that only the chopper removes, comparator offset and seeded noise), over 278 fixed-seed cases and 5 reset tests at each level, and prints the failures
+   * - flow
+     - command, no corners
+     - ``flow/run_flow.sh``: the stock OpenROAD flow on sky130hd at 40 MHz with CORNERS = slow fast and a 5 % derate, then routing violations, setup slack at ss_100C_1v60 and hold slack at ff_n40C_1v95
+   * - dac
+     - deck, every corner, 20 seeds at tt
+     - ``benches/dac.sp``: one DAC on a mixer with its LO held, all 256 codes in one DC sweep, referred to the baseband by the mixer's transconductance from the same run
+   * - trim
+     - command, tt in CI
+     - ``dapix.trim_bench``: on the nominal part, a leak run of ``dapix`` with the baseband at its common mode, the codes at mid-scale and 16 codes up on each axis, and the detector read on both axes (40 ns windows); the DACs' cell currents from an operating point; the detector's decision noise and the comparator's residual offset from ``benches/detector/det_noise.sp`` (.noise with the switches held, an estimate); then the search of rtl/trim.sv in Icarus with those figures and the noise drawn from a fixed seed; then a tone run of ``dapix_idle`` at the held codes. At tt four mismatch seeds add their own leak, code steps, DAC cells and comparator offset, and keep the nominal detector
+
+The trim bench runs at tt alone in CI, because the leak run of the whole
+``dapix`` (360 ns) takes about 40 minutes of one core with the other benches
+sharing the machine. Its other corners are not run yet and stand in
+signoff/pending.
+
+The figures are referred to the baseband input where the plan states them
+so: the DAC's LSB and range by the mixer's transconductance, the decision
+error by the detector's chopped gain per volt of baseband along its axis.
+
+12.6 Trim idle
+--------------
+
+``dapix_idle`` is ``dapix`` with the detector reduced to
+``leak_detector_load``: its tap MIMs into the input pair's gates, held at VDD
+through the gate resistors, and the eight down-mixer switches with their
+drains and sources at VDD, which is what the tank and the LO ports see while
+DET_EN is low. The comparator and the detector's gain stages are left out.
+The path, mismatch, stress and model benches and the trim bench's tone runs
+simulate it, because a whole-circuit transient costs CPU time in proportion
+to its MOSFET instances, and the whole detector and comparator made the
+untrimmed benches 4.8 times slower than the up-converter alone (doc/failures.rst,
+6.4). The trim bench's leak run simulates ``dapix`` whole.
+
+12.7 Closed loop
+----------------
+
+The closed loop of the whole circuit with rtl/trim.sv in d_cosim, from reset
+to DONE, has not been run. It stands in signoff/pending as trim_closed_loop.

@@ -357,3 +357,20 @@ within 1/8 LSB, because its cell gate line (about 50 pF) charges from the
 3.1 uA reference. The search starts 80 clocks (2.5 us at 32 MHz) after
 START. This is not mended: the radio must hold START for 15 us after the
 supply, and the item stands in signoff/pending.
+
+6.6 Code pins 20 uV over 1.98 V (stress, ff_hot)
+------------------------------------------------
+
+The held code pins were driven from the ideal {vdd} source through 50 ohm,
+while the circuit's supply node sits behind the bench's 0.1 ohm, so a DAC
+inverter's gate stood above its own supply and the stress row read
+1.98002 V at ff_hot. A logic output holds a pin to its own rails, so the
+held pins now go through 50 ohm to the circuit's supply node or to ground.
+
+6.7 Singular operating point with the DAC reference loads (startup, ss_cold)
+----------------------------------------------------------------------------
+
+The start-up bench loaded the new DAC reference outputs with diodes of
+0.42 um fingers at L = 20 um, and the operating point failed at ss_cold with
+a singular matrix at their sources. That bin of the kit's model does not
+converge at ss. The loads now use 0.5 um fingers, as the DAC's cells do.
