@@ -9,9 +9,10 @@ $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_DIR set. The nominal part is
 run at every corner, and four fixed mismatch seeds are added at tt. Each
 part gets:
 
-- a leak run: the whole circuit with the baseband at its common mode, the
+- leak runs: the whole circuit with the baseband at its common mode, the
   codes at mid-scale and then one step up on each axis, and the detector
-  read on both axes with CHOP low and high in each setting;
+  read on both axes (CHOP low and high at mid-scale), two 40 ns windows in
+  each of four runs that go in parallel;
 - a DC run of each DAC for its bit weights (dapix.dac_bench's deck);
 - the comparator's residual offset and the decision noise (a .noise
   estimate) from the detector decks;
@@ -40,8 +41,9 @@ WINDOW_CYCLES = 98        # 40 ns for each detector reading
 AVERAGE_CYCLES = 24       # detector output averaged over the window's end
 CARRIER_CYCLES = 48       # carrier phasor over the end of each code setting
 SETTING_CYCLES = 64       # each code setting of a seed's carrier run
+WINDOWS_PER_RUN = 2       # detector windows in each leak run
 SEEDS = (1, 2, 3, 4)
-WORKERS = 4
+WORKERS = 5
 TONE_F_BB = 38.125e6
 TONE_START = 40e-9
 
@@ -105,41 +107,53 @@ def leak_schedule():
     return windows
 
 
-def window_span(index):
-    start = (SETTLE_CYCLES + index * WINDOW_CYCLES) * T_LO
+def window_span(slot):
+    """Span of the slot-th window of a leak run, after its settling."""
+    start = (SETTLE_CYCLES + slot * WINDOW_CYCLES) * T_LO
     return start, start + WINDOW_CYCLES * T_LO
 
 
-def leak_pins(vdd):
-    settings = [(0.0, levels(128, 128, det_en=1, az=1))]
-    for index, (_, code_i, code_q, sel_q, chop) in enumerate(leak_schedule()):
-        start = 0.0 if index == 0 else window_span(index)[0]
+def leak_runs():
+    """Windows of each leak run: consecutive pairs of the schedule, so that
+    the runs go in parallel and each starts from its own operating point."""
+    windows = leak_schedule()
+    return [windows[index:index + WINDOWS_PER_RUN]
+            for index in range(0, len(windows), WINDOWS_PER_RUN)]
+
+
+def leak_pins(vdd, windows):
+    """Pins of one leak run; the first window's setting holds from time 0."""
+    settings = []
+    for slot, (_, code_i, code_q, sel_q, chop) in enumerate(windows):
+        start = 0.0 if slot == 0 else window_span(slot)[0]
         settings.append((start, levels(code_i, code_q, chop=chop, sel_q=sel_q, az=1 - chop,
                                        det_en=1)))
-    settings = [settings[0]] + [s for s in settings[1:] if s[0] > 0]
-    return pins_text(settings, vdd), window_span(len(leak_schedule()) - 1)[1]
+    return pins_text(settings, vdd), window_span(len(windows) - 1)[1]
 
 
 # ---------------------------------------------------------------------------
 # Leak run figures
 # ---------------------------------------------------------------------------
 
-def leak_figures(record):
+def leak_figures(records):
     """Carrier phasor of each code setting, at the RF port and at the tank,
-    and the detector's readings."""
-    time, waves = coherent.read_wrdata(record, ("rf", "tank", "det"))
-    windows = leak_schedule()
-    if time[-1] < window_span(len(windows) - 1)[1] * (1 - 1e-9):
-        raise coherent.RecordError(f"{record}: ends before the last window")
+    and the detector's readings, from the records of the leak runs."""
+    runs = leak_runs()
+    if len(records) != len(runs):
+        raise coherent.RecordError(f"{len(runs)} leak records are needed, {len(records)} given")
     carriers, readings = {}, {}
-    for index, (name, _, _, sel_q, chop) in enumerate(windows):
-        start, stop = window_span(index)
-        readings[(name, sel_q, chop)] = coherent.mean(
-            time, waves["det"], stop - AVERAGE_CYCLES * T_LO, stop)
-        carriers[name] = coherent.phasor(time, waves["rf"], F_LO,
-                                         stop - CARRIER_CYCLES * T_LO, stop)
-        carriers[f"tank_{name}"] = coherent.phasor(time, waves["tank"], F_LO,
-                                                   stop - CARRIER_CYCLES * T_LO, stop)
+    for record, windows in zip(records, runs):
+        time, waves = coherent.read_wrdata(record, ("rf", "tank", "det"))
+        if time[-1] < window_span(len(windows) - 1)[1] * (1 - 1e-9):
+            raise coherent.RecordError(f"{record}: ends before the last window")
+        for slot, (name, _, _, sel_q, chop) in enumerate(windows):
+            _, stop = window_span(slot)
+            readings[(name, sel_q, chop)] = coherent.mean(
+                time, waves["det"], stop - AVERAGE_CYCLES * T_LO, stop)
+            carriers[name] = coherent.phasor(time, waves["rf"], F_LO,
+                                             stop - CARRIER_CYCLES * T_LO, stop)
+            carriers[f"tank_{name}"] = coherent.phasor(time, waves["tank"], F_LO,
+                                                       stop - CARRIER_CYCLES * T_LO, stop)
     return carriers, readings
 
 
@@ -339,11 +353,12 @@ def run_corner():
                   for seed in SEEDS]
 
     # transistor runs of every part
-    leak_text, leak_stop = leak_pins(vdd)
     carrier_text, carrier_stop = carrier_pins(vdd)
-    jobs = [("leak", DECKS / "leak.sp", header, netlist, folder,
-             dict(tstart=SETTLE_CYCLES * T_LO - 1e-9, tstop=leak_stop), leak_text),
-            ("dac", DAC_DECK, header, netlist, folder)]
+    jobs = [("dac", DAC_DECK, header, netlist, folder)]
+    for index, windows in enumerate(leak_runs()):
+        text, stop = leak_pins(vdd, windows)
+        jobs.append((f"leak{index}", DECKS / "leak.sp", header, netlist, folder,
+                     dict(tstart=SETTLE_CYCLES * T_LO - 1e-9, tstop=stop), text))
     for name, part_header in parts:
         jobs.append((f"{name}_dacs", DECKS / "dacs.sp", part_header, netlist, folder))
         if name != "nominal":
@@ -354,7 +369,8 @@ def run_corner():
     runs = folder / "runs"
 
     lsb_v = 1e-3 * echoed(logs["dac"], ["lsb_mv"])["lsb_mv"]
-    carriers, readings = leak_figures(runs / "leak" / "leak.txt")
+    carriers, readings = leak_figures([runs / f"leak{index}" / "leak.txt"
+                                       for index in range(len(leak_runs()))])
     axes, offsets = detector_figures(carriers, readings)
     transfers = {name: dac_transfers(logs[f"{name}_dacs"]) for name, _ in parts}
     gains = detector_gains(carriers, readings, axes, offsets, transfers["nominal"], lsb_v)

@@ -1080,11 +1080,11 @@ transistor runs. The benches are listed below.
      - ``benches/dac.sp``: one DAC on a mixer with its LO held, all 256 codes in one DC sweep, referred to the baseband by the mixer's transconductance from the same run
    * - trim
      - command, tt in CI
-     - ``dapix.trim_bench``: on the nominal part, a leak run of ``dapix`` with the baseband at its common mode, the codes at mid-scale and 16 codes up on each axis, and the detector read on both axes (40 ns windows); the DACs' cell currents from an operating point; the detector's decision noise and the comparator's residual offset from ``benches/detector/det_noise.sp`` (.noise with the switches held, an estimate); then the search of rtl/trim.sv in Icarus with those figures and the noise drawn from a fixed seed; then a tone run of ``dapix_idle`` at the held codes. At tt four mismatch seeds add their own leak, code steps, DAC cells and comparator offset, and keep the nominal detector
+     - ``dapix.trim_bench``: on the nominal part, a leak run of ``dapix`` with the baseband at its common mode, the codes at mid-scale and 16 codes up on each axis, and the detector read on both axes (40 ns windows, two in each of four runs after 40 ns of settling); the DACs' cell currents from an operating point; the detector's decision noise and the comparator's residual offset from ``benches/detector/det_noise.sp`` (.noise with the switches held, an estimate); then the search of rtl/trim.sv in Icarus with those figures and the noise drawn from a fixed seed; then a tone run of ``dapix_idle`` at the held codes. At tt four mismatch seeds add their own leak, code steps, DAC cells and comparator offset, and keep the nominal detector
 
-The trim bench runs at tt alone in CI, because the leak run of the whole
-``dapix`` (360 ns) takes about 40 minutes of one core with the other benches
-sharing the machine. Its other corners are not run yet and stand in
+The trim bench runs at tt alone in CI, because the leak runs of the whole
+``dapix`` (four runs of 120 ns, in parallel) take about 35 minutes of CPU at
+each corner. Its other corners are not run yet and stand in
 signoff/pending.
 
 The figures are referred to the baseband input where the plan states them
@@ -1103,7 +1103,7 @@ The path, mismatch, stress and model benches and the trim bench's tone runs
 simulate it, because a whole-circuit transient costs CPU time in proportion
 to its MOSFET instances, and the whole detector and comparator made the
 untrimmed benches 4.8 times slower than the up-converter alone (doc/failures.rst,
-6.4). The trim bench's leak run simulates ``dapix`` whole.
+6.4). The trim bench's leak runs simulate ``dapix`` whole.
 
 12.7 Closed loop
 ----------------

@@ -21,33 +21,44 @@ def write_record(path, time, columns):
 
 
 def synthetic_leak(carriers, axes, offsets, ripple=0.0):
-    """A leak run record: RF carrier per setting and detector readings per window."""
-    windows = trim_bench.leak_schedule()
-    stop = trim_bench.window_span(len(windows) - 1)[1]
-    time = np.linspace(0, stop, int(stop * F_LO * 64) + 1)
-    rf = np.zeros_like(time)
-    det = np.zeros_like(time)
-    for index, (name, _, _, sel_q, chop) in enumerate(windows):
-        start, end = trim_bench.window_span(index)
-        if index == 0:
-            start = 0.0
-        inside = (time >= start) & (time <= end)
-        carrier = carriers[name]
-        rf[inside] = np.real(carrier * np.exp(2j * math.pi * F_LO * time[inside]))
-        axis = axes["iq"[sel_q]]
-        sign = 1 if chop else -1
-        level = sign * (carrier * np.conj(axis)).real + offsets["iq"[sel_q]]
-        det[inside] = level + ripple * np.cos(4 * math.pi * F_LO * time[inside])
-    return time, {"rf": rf, "tank": 2 * rf, "det": det}
+    """Records of the leak runs: RF carrier per setting and detector readings
+    per window, each run starting from its first window's setting."""
+    records = []
+    for windows in trim_bench.leak_runs():
+        stop = trim_bench.window_span(len(windows) - 1)[1]
+        time = np.linspace(0, stop, int(stop * F_LO * 64) + 1)
+        rf = np.zeros_like(time)
+        det = np.zeros_like(time)
+        for slot, (name, _, _, sel_q, chop) in enumerate(windows):
+            start, end = trim_bench.window_span(slot)
+            if slot == 0:
+                start = 0.0
+            inside = (time >= start) & (time <= end)
+            carrier = carriers[name]
+            rf[inside] = np.real(carrier * np.exp(2j * math.pi * F_LO * time[inside]))
+            axis = axes["iq"[sel_q]]
+            sign = 1 if chop else -1
+            level = sign * (carrier * np.conj(axis)).real + offsets["iq"[sel_q]]
+            det[inside] = level + ripple * np.cos(4 * math.pi * F_LO * time[inside])
+        records.append((time, {"rf": rf, "tank": 2 * rf, "det": det}))
+    return records
+
+
+def write_records(folder, records):
+    paths = []
+    for index, (time, columns) in enumerate(records):
+        path = folder / f"leak{index}.txt"
+        write_record(path, time, columns)
+        paths.append(path)
+    return paths
 
 
 def test_leak_record_gives_back_known_axes(tmp_path):
     carriers = {"mid": 1e-4 + 2e-4j, "step_i": 9e-4 + 2.5e-4j, "step_q": 1.2e-4 + 9e-4j}
     axes = {"i": 20 * cmath.exp(1j * math.radians(-20)), "q": 20j * cmath.exp(1j * math.radians(12))}
     offsets = {"i": 3e-3, "q": -2e-3}
-    time, columns = synthetic_leak(carriers, axes, offsets, ripple=1e-3)
-    write_record(tmp_path / "leak.txt", time, columns)
-    found_carriers, readings = trim_bench.leak_figures(tmp_path / "leak.txt")
+    paths = write_records(tmp_path, synthetic_leak(carriers, axes, offsets, ripple=1e-3))
+    found_carriers, readings = trim_bench.leak_figures(paths)
     for name, value in carriers.items():
         assert found_carriers[name] == pytest.approx(value, rel=5e-3)
         assert found_carriers[f"tank_{name}"] == pytest.approx(2 * value, rel=5e-3)
@@ -67,22 +78,29 @@ def test_leak_record_gives_back_known_axes(tmp_path):
 def test_short_or_missing_leak_record_fails(tmp_path):
     carriers = {"mid": 1e-4, "step_i": 1e-3, "step_q": 1e-3j}
     axes = {"i": 1.0, "q": 1j}
-    time, columns = synthetic_leak(carriers, axes, {"i": 0, "q": 0})
+    records = synthetic_leak(carriers, axes, {"i": 0, "q": 0})
+    time, columns = records[2]
     keep = time < time[-1] / 2
-    write_record(tmp_path / "leak.txt", time[keep], {name: value[keep] for name, value in columns.items()})
+    records[2] = (time[keep], {name: value[keep] for name, value in columns.items()})
+    paths = write_records(tmp_path, records)
     with pytest.raises(coherent.RecordError):
-        trim_bench.leak_figures(tmp_path / "leak.txt")
+        trim_bench.leak_figures(paths)
     with pytest.raises(coherent.RecordError):
-        trim_bench.leak_figures(tmp_path / "none.txt")
+        trim_bench.leak_figures(paths[:-1] + [tmp_path / "none.txt"])
+    with pytest.raises(coherent.RecordError):
+        trim_bench.leak_figures(paths[:-1])
 
 
 def test_pins_follow_the_schedule():
-    text, stop = trim_bench.leak_pins(1.8)
-    assert stop == pytest.approx(trim_bench.window_span(len(trim_bench.leak_schedule()) - 1)[1])
+    runs = trim_bench.leak_runs()
+    assert sum(len(windows) for windows in runs) == len(trim_bench.leak_schedule())
+    text, stop = trim_bench.leak_pins(1.8, runs[2])
+    assert stop == pytest.approx(trim_bench.window_span(1)[1])
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
-    # code_i4 rises once, for the I step of 16 codes, and code_i7 stays high
-    assert lines["vcode_i4"].count("1.8") == 2
+    # the third run holds the I step of 16 codes from time 0, code_i7 stays high
+    assert "pwl(0 1.8)" in lines["vcode_i4"]
     assert "pwl(0 1.8)" in lines["vcode_i7"]
+    assert lines["vsel_q"].count("1.8") == 1 and lines["vsel_q"].startswith("vsel_q sel_q_s 0 pwl(0 0 ")
     assert "ccmp cmp 0 5f" in text
     held = trim_bench.code_pins(150, 100, 1.8)
     assert "ccmp" not in held and "vchop" not in held

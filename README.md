@@ -42,35 +42,41 @@ whole.
 ## Results
 
 The table follows section 5.1 of the datasheet (`doc/datasheet.rst`): every
-row of the specification with its worst figure over the five sign-off
-corners (tt, ss_cold, ff_hot, and the crossings ff_rhigh_hot_lv and
-ff_cold_hv, defined in the datasheet). The LO core is drawn and every bench
-that instantiates it simulates Magic's extraction of it, while the bias,
-mixers, tank and driver are schematics with estimated wire capacitance.
-Transistor figures come from the run `signoff run signoff/dapix.toml` of
-2026-12-20 (run A of the datasheet), model figures from `signoff sim
-signoff/dapix.toml model` at each corner of the same day (run B), and the
-drawn core's own figures from `signoff run signoff/lo_core.toml` (run C,
-SIGNOFF PASS).
+row of the specification and of the project with its worst figure over the
+five sign-off corners (tt, ss_cold, ff_hot, and the crossings
+ff_rhigh_hot_lv and ff_cold_hv, defined in the datasheet). The LO core is
+drawn and every bench that instantiates it simulates its extraction, with
+Magic's fingers merged per transistor; the bias, mixers, tank, driver and
+the trim blocks are schematics with estimated wire capacitance. The
+untrimmed rows were run on `dapix_idle` with both codes at mid-scale.
+Figures come from the clean-clone CI run of 2026-12-21 on 5c14919 (run E of
+the datasheet, section 12.5), except the device stress and the start-up
+figures, which come from `signoff sim` of the stress bench at ff_hot and
+ff_cold_hv and of the start-up bench at the five corners on the final
+circuit (run F), after the fixes of doc/failures.rst 6.6 and 6.7. The
+trim rows are listed in section 12.5 of the datasheet.
 
 | Row | Limit | tt | Worst corner | Source |
 |---|---|---|---|---|
-| Sideband rejection, 10 MHz tone | >= 30 dB | 49.7 | 40.7 (ss_cold) | extracted core |
-| Sideband rejection, worst of 20 seeds, 38.125 MHz | >= 26 dB | 38.4 | | extracted core |
-| Carrier rejection, worst of 20 seeds | >= 30 dB | 45.0 | | extracted core |
-| Conversion gain | >= 0 dB | 6.00 | 2.23 (ff_rhigh_hot_lv) | extracted core |
+| Sideband rejection, 10 MHz tone | >= 30 dB | 50.0 | 40.8 (ss_cold) | extracted core |
+| Sideband rejection, worst of 20 seeds, 38.125 MHz | >= 26 dB | 39.1 | | extracted core |
+| Carrier rejection, worst of 20 seeds, untrimmed | >= 30 dB | 37.9 | | extracted core |
+| Conversion gain | >= 0 dB | 5.99 | 2.10 (ff_rhigh_hot_lv) | extracted core |
 | LO-3fBB counter-intermodulation | <= -35 dBc | -54.6 | | extracted core |
-| Supply current at 1.8 V | <= 30 mA | 25.6 | | extracted core |
-| EVM, 64-QAM OFDM, worst of 20 seeds | <= -25 dB | -34.3 | -30.5 (ss_cold) | model |
-| Model against transistors, sideband rejection (goal) | within 2 dB | 0.25 | 0.40 (ss_cold) | model and extracted core |
-| Bias start-up settling | <= 2 us | 0.95 | 1.18 (ss_cold) | schematic |
+| Supply current at 1.8 V | <= 30 mA | 25.7 | | extracted core |
+| EVM, 64-QAM OFDM, worst of 20 seeds | <= -25 dB | -36.5 | -31.1 (ss_cold) | model |
+| Bias start-up settling | <= 2 us | 0.98 | 1.20 (ss_cold) | schematic |
 | Constant-gm loop gain peak | <= -1 dB | -4.97 | -4.64 (ff_hot) | schematic |
 | Output noise at 40 MHz offset (stretch) | <= -135 dBm/Hz | -146.0 | -144.9 (ff_cold_hv) | schematic, .noise estimate |
-| Sideband rejection, every corner (stretch) | >= 35 dB | 49.7 | 40.7 (ss_cold) | extracted core |
-| Quadrature error at the limiter-2 outputs (project) | within 2.5 deg | -0.37 | -1.18 (ff_cold_hv) | extracted core |
-| LO balance at the mixer ports (project) | within 0.1 dB | -0.013 | -0.290 (ff_hot), unmet | extracted core |
-| Largest voltage across a MOSFET or MIM (project) | <= 1.98 V | 1.80 | 1.977 (ff_cold_hv) | extracted core |
+| Sideband rejection, every corner (stretch) | >= 35 dB | 50.0 | 40.8 (ss_cold) | extracted core |
+| Quadrature error at the limiter-2 outputs (project) | within 2.5 deg | -0.36 | -1.21 (ff_cold_hv) | extracted core |
+| LO balance at the mixer ports (project) | within 0.1 dB | -0.013 | -0.283 (ff_hot), out of reach | extracted core |
 | Driver drain swing over its half-tail (project) | <= 0.6 | 0.37 | 0.49 (ss_cold) | extracted core |
+| Trim DAC LSB at the baseband input (project) | <= 0.10 mV | 0.045 | 0.057 (ff_hot) | schematic |
+| Trim DAC range at the baseband input (project) | >= 4 mV | 5.71 | 4.59 (ss_cold) | schematic |
+| Trim DAC step error, 20 seeds (project) | <= 0.5 LSB | 0.337 | | schematic |
+| Trim logic bench failures | 0 | 0 of 556 cases and 10 reset tests | | RTL and gate netlist |
+| Trim logic setup and hold slack, 40 MHz, 5 % derate | >= 0 ns | +5.63 (ss), +0.087 (ff) | | stock OpenROAD flow |
 
 The drawn core passes DRC and LVS, its network outputs differ by 0.21 and
 0.45 fF in the extraction, and its planted layout fault is caught. The
