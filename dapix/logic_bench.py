@@ -51,10 +51,10 @@ KEYS = (["leak_re", "leak_im", "ui_re", "ui_im", "uq_re", "uq_im"]
            "det_offset_i", "det_offset_q", "cmp_offset", "noise_sigma", "seed"])
 PART_LINES = ("code_i", "code_q", "done", "trim_fail", "clocks", "residual_lsb")
 
-COMPILE_SECONDS = 300
-RUN_SECONDS = 900
-PART_SECONDS = 60
-SYNTH_SECONDS = 600
+COMPILE_SECONDS = 900
+RUN_SECONDS = 3000
+PART_SECONDS = 600
+SYNTH_SECONDS = 1800
 
 # Decision error budget: offset plus 3.5 sigma is 1/4 LSB of carrier before
 # the chopper doubles it, so 1/2 LSB times the detector gain at the comparator

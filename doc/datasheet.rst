@@ -1091,6 +1091,84 @@ The figures are referred to the baseband input where the plan states them
 so: the DAC's LSB and range by the mixer's transconductance, the decision
 error by the detector's chopped gain per volt of baseband along its axis.
 
+12.5 Figures
+------------
+
+The DAC's figures at each corner are given below. They come from the dac
+bench in run E, the clean-clone CI run of 2026-12-21 on commit 5c14919,
+whose circuit equals the landed one. The worst of 20 mismatch seeds at tt is
+a step error of 0.337 LSB and a mid-scale error of 0.166 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LSB (mV)
+     - Range (mV)
+     - Step error (LSB)
+     - Mid-scale (LSB)
+     - COM load (fF)
+     - COM P-N (fF)
+   * - tt
+     - 0.0449
+     - 5.71
+     - 0.0023
+     - 0.0012
+     - 4.05
+     - 0.016
+   * - ss_cold
+     - 0.0362
+     - 4.59
+     - 0.0051
+     - 0.0021
+     - 4.26
+     - 0.007
+   * - ff_hot
+     - 0.0573
+     - 7.28
+     - 0.0021
+     - 0.0010
+     - 3.89
+     - 0.056
+   * - ff_rhigh_hot_lv
+     - 0.0506
+     - 6.42
+     - 0.0031
+     - 0.0015
+     - 3.97
+     - 0.011
+   * - ff_cold_hv
+     - 0.0421
+     - 5.34
+     - 0.0017
+     - 0.0008
+     - 3.83
+     - 0.025
+
+The logic bench ran 556 search cases (278 at RTL and 278 on the gate
+netlist of the flow's synthesis) and 10 reset tests with no failure, and
+its planted fault (the Q decision taken with the wrong sign) gave 490
+failures. The flow gave no routing violation, +5.632 ns of setup slack at
+ss_100C_1v60 and +0.087 ns of hold slack at ff_n40C_1v95 with a 5 % derate.
+These figures come from ``signoff sim`` of the logic and flow benches in a
+configuration that included ``signoff/dapix.toml``, on the landed RTL,
+before run E. A further 2,400 in-range cases at RTL (seed 777, outside CI)
+all ended within 2.18 LSB.
+
+The detector's own bench (``benches/detector/det_loop.sp``) gave at tt a
+chopped gain of 30.9 V per volt of baseband, axis angles of 2.0 and 2.2
+degrees, 4.6 fF on each LO pin, 285 uA in the detector and 24 uA in the
+comparator. Its noise deck (``benches/detector/det_noise.sp``, a .noise
+estimate) gave 88 uV rms of decision noise referred to the baseband at tt,
+against an LSB of 45 uV, so the decision error misses its budget of 1/4 LSB
+by a wide margin. These detector figures come from runs of those decks
+made during the detector's design on an earlier sizing, and have not been
+repeated on the landed netlist.
+The trim bench's own figures at tt (trimmed carrier rejection, axis angle
+and decision error of the nominal part and four seeds) were not finished
+before this landing; CI prints them, and the trim rows stand in
+signoff/pending.
+
 12.6 Trim idle
 --------------
 

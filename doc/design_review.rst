@@ -242,7 +242,9 @@ datasheet, and then by turning the sequence into a testbench and a reference
 sequence run in Icarus over fixed-seed cases (T6 to T11). The table below
 gives each case with the fix taken and the test or run that covers it.
 Figures named here come from the runs that section 12 of the datasheet
-lists.
+lists. The trim bench's own figures were not finished before this
+landing, so T1, T2 and T5 are covered by rows that CI runs but that stand
+in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -261,8 +263,9 @@ lists.
      - The detector taps the tank. Its axes are rotated by a fixed 0.367
        weighting of the other down-mixer (20 degrees), chosen from the
        tank's phase over the corners. The passes run in rounds.
-     - trim_axis_angle row of the trim bench at every corner; logic bench
-       cases range_*deg at 0, 15, 30 and 35 degrees
+     - trim_axis_angle row of the trim bench at tt (the other corners and
+       the crossings are not run yet and stand in signoff/pending); logic
+       bench cases range_*deg at 0, 15, 30 and 35 degrees
    * - T2
      - A sign-driven search ends within 1 + e LSB, and the offset-binary
        DAC sat half an LSB off at mid-scale.
@@ -284,9 +287,11 @@ lists.
    * - T4
      - The trim bench as first planned took CI to 49 to 84 minutes.
      - major
-     - Nominal part at every corner and four seeds at tt only, seeds with
-       the trim idle (dapix_idle), the search in Icarus, one tone run per
-       part. The extracted core is simulated with its fingers merged.
+     - Four seeds at tt only, seeds with the trim idle (dapix_idle), the
+       search in Icarus, one tone run per part, the leak runs split into
+       four parallel runs, and the extracted core simulated with its
+       fingers merged. Even so the whole detector's leak runs take about
+       35 minutes of CPU a corner, so CI runs the trim at tt only.
      - the CI time recorded in the README
    * - T5
      - (a) Codes and controls could not reach the analog top without

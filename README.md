@@ -75,16 +75,25 @@ trim rows are listed in section 12.5 of the datasheet.
 | Trim DAC LSB at the baseband input (project) | <= 0.10 mV | 0.045 | 0.057 (ff_hot) | schematic |
 | Trim DAC range at the baseband input (project) | >= 4 mV | 5.71 | 4.59 (ss_cold) | schematic |
 | Trim DAC step error, 20 seeds (project) | <= 0.5 LSB | 0.337 | | schematic |
-| Trim logic bench failures | 0 | 0 of 556 cases and 10 reset tests | | RTL and gate netlist |
-| Trim logic setup and hold slack, 40 MHz, 5 % derate | >= 0 ns | +5.63 (ss), +0.087 (ff) | | stock OpenROAD flow |
+| Largest voltage across a MOSFET or MIM (project) | <= 1.98 V | 1.80 | 1.977 (ff_cold_hv) | extracted core, run F |
+| Trim logic bench failures | 0 | 0 of 556 cases and 10 reset tests | | RTL and gate netlist, before run E |
+| Trim logic setup and hold slack, 40 MHz, 5 % derate | >= 0 ns | +5.63 (ss), +0.087 (ff) | | stock OpenROAD flow, before run E |
+| Trimmed carrier rejection, worst part (project) | >= 60 dB | not finished before this landing | | trim bench, in signoff/pending |
+| Trim decision error (project) | <= 1/4 LSB | several LSB (detector noise 88 uV rms against a 45 uV LSB) | | detector noise deck, in signoff/pending |
 
-The drawn core passes DRC and LVS, its network outputs differ by 0.21 and
-0.45 fF in the extraction, and its planted layout fault is caught. The
-planted circuit faults (a bias start-up slip, and the Q mixer's bias mirror
-drawn at half width against the EVM row) are caught. The crossings of the
+The drawn core passed DRC and LVS in the previous landing's CI, its network
+outputs differ by 0.21 and 0.45 fF in the extraction, and its planted layout
+fault was caught, as were the planted circuit faults (a bias start-up slip,
+and the Q mixer's bias mirror drawn at half width against the EVM row). The
+planted logic fault (the Q decision taken with the wrong sign) gave 490
+failures of the logic bench in its runs before run E. CI runs all four
+faults again; run E did not reach them. The crossings of the
 specification's ranges, run outside CI by `make crossings`, are recorded in
-`doc/crossings.rst`. The LO balance is the only open row, with three
-recorded attempts, and stands in `signoff/pending` with its best figure.
+`doc/crossings.rst` (before the trim; the trim blocks have not been run
+there). The LO balance misses after three recorded attempts and stands out
+of reach in `signoff/pending` with its best figure. The trim's rows, its
+closed loop, its other corners and crossings, and the DAC's start-up time
+are open there too, with their causes.
 
 ## Commands
 
@@ -116,32 +125,33 @@ KLayout's Python module.
 
 ## Bench times
 
-Each bench's time-out in `signoff/dapix.toml` is two to three times its
-slowest run in the sign-off run above, given below. That run shared the
-machine's 8 cores with the crossing runs, about ten simulations at once. The
-extracted core makes the benches that hold it about five times slower than
-the schematic did, because Magic gives every finger as a device of its own.
+Each bench's time-out in `signoff/dapix.toml` is set from its slowest run
+with other benches sharing the machine. ngspice's time grows with the number
+of MOSFET instances in a run, and the trim DACs (56 instances each) make the
+whole-circuit benches about three times slower than the up-converter alone;
+the extracted core's fingers are merged per transistor (`dapix.fingers`),
+which made the core's benches about 3.5 times faster. The times below were
+measured on 2026-12-21, alone on the machine unless said.
 
-| Bench | What it runs | Run time (tt, slowest corner) |
+| Bench | What it runs | Time |
 |---|---|---|
-| path | whole circuit, 10 MHz tone, 40 ns settling and 100 ns record | 253 s, 283 s |
-| mismatch | whole circuit, 38.125 MHz tone, 40 ns settling and 26.2 ns record | 118 to 213 s per seed |
-| stress | whole circuit, 38.125 MHz tone, every node saved | 181 s, 185 s |
-| core | lo_core with the bench LO, loaded by both mixers | 35 s, 37 s |
-| model | 45 block runs, four at a time, then the model | 5 to 6 min with three corners at once (run B), 7 to 8 min in CI |
-| noise | .noise with the switches held | 1 s |
-| startup | bias from a 1 us supply ramp, 10 us | 2 s, 3 s |
-| bias_loop | constant-gm loop gain, .ac | 1 s |
+| path | `dapix_idle`, 10 MHz tone, 40 ns settling and 100 ns record | 256 s of CPU at tt (76 s before the trim, 277 s before the merge) |
+| mismatch | `dapix_idle`, 38.125 MHz tone, 20 seeds | about 2 to 5 min a seed with the machine loaded |
+| model | 45 block runs, four at a time, then the model | 197 s of CPU at tt before the trim, about 9 min of wall time at tt with the trim and the machine loaded |
+| core | lo_core with the bench LO, loaded by the mixers and the detector's load | 10 s |
+| dac | one DAC on a mixer, 256 codes in one DC sweep | 5 s a run, 20 seeds at tt |
+| logic | Icarus, 278 cases at RTL and on the gate netlist, 5 reset tests each | 52 to 89 s |
+| flow | stock OpenROAD flow on two cores | 10.5 to 11 min of wall time, 17 min of CPU |
+| trim | four leak runs of `dapix` (120 ns each), nine DC and noise runs, five searches, five tone runs of `dapix_idle` | about 35 min of CPU at tt, not timed whole before this landing |
+| noise, startup, bias_loop | .noise, 10 us start-up, .ac | 1 to 3 s each |
 
-The whole `signoff run signoff/dapix.toml` took 31 min in that run, and
-`signoff run signoff/lo_core.toml` 3 min. `.ci/run` in a clean clone of
-2c1678a with an empty HOME, alone on the machine, took 30 min 0 s on
-2026-12-21: pytest 9 s, the spec check of `signoff/dapix.toml` 1127 s (the
-model bench 424 to 469 s per corner, five corners at once), its two planted
-faults 602 s, and `signoff/lo_core.toml` under a minute. It ended with
-SIGNOFF OPEN for dapix (the LO balance, listed in `signoff/pending`, is the
-only failure) and SIGNOFF PASS for lo_core, and repeated every figure of
-runs A and B of the datasheet to the printed digits.
+The whole CI was not timed on this landing. A clean-clone run of 5c14919
+(run E), which still ran the trim bench at every corner in one leak run of
+360 ns each, had passed pytest (143 tests) and most of the spec check after
+45 minutes, with its trim bench still running, and was stopped there. The
+CI is therefore well over the 30-minute aim: the spec check alone takes
+about 45 minutes with the trim in the circuit. The previous landing's CI
+took 30 min 0 s.
 
 ## Layout of the repository
 
