@@ -146,12 +146,14 @@ measured on 2026-12-21, alone on the machine unless said.
 | noise, startup, bias_loop | .noise, 10 us start-up, .ac | 1 to 3 s each |
 
 The whole CI was not timed on this landing. A clean-clone run of 5c14919
-(run E), which still ran the trim bench at every corner in one leak run of
-360 ns each, had passed pytest (143 tests) and most of the spec check after
-45 minutes, with its trim bench still running, and was stopped there. The
-CI is therefore well over the 30-minute aim: the spec check alone takes
-about 45 minutes with the trim in the circuit. The previous landing's CI
-took 30 min 0 s.
+(run E) passed pytest (143 tests) and took 3027 s for the spec check of
+`signoff/dapix.toml`, about 50 minutes, well over the 30-minute aim. It
+failed on the device stress at ff_hot (1.98002 V, doc/failures.rst 6.6) and
+the start-up at ss_cold (6.7), both mended after it and rerun by `signoff
+sim` (run F), and its logic and flow benches ran past their time-outs of 5
+and 30 minutes on the loaded machine, which are now 20 and 90. Its trim
+bench, then one 360 ns leak run a corner, was cut short, and the run was
+stopped in the fault checks. The previous landing's CI took 30 min 0 s.
 
 ## Layout of the repository
 
