@@ -109,8 +109,11 @@ xup    VDD VSS LO_P LO_N BBI_P BBI_N BBQ_P BBQ_N RF_P RF_N
 +      CODE_I7 CODE_I6 CODE_I5 CODE_I4 CODE_I3 CODE_I2 CODE_I1 CODE_I0
 +      CODE_Q7 CODE_Q6 CODE_Q5 CODE_Q4 CODE_Q3 CODE_Q2 CODE_Q1 CODE_Q0
 +      out_p out_n loi_p loi_n loq_p loq_n ib_det ib_cmp       upconverter
+* The detector's OUT_N drives det_p, the comparator's IN_P: a code above
+* its ideal value then reads positive after chopping and sets CMP. With
+* OUT_P on IN_P the leak run read the I step 180 degrees off its axis.
 xdet   VDD VSS ib_det DET_EN out_p out_n loi_p loi_n loq_p loq_n
-+      CHOP SEL_Q det_p det_n                                  leak_detector
++      CHOP SEL_Q det_n det_p                                  leak_detector
 xcmp   VDD VSS ib_cmp DET_EN det_p det_n AZ LATCH CMP          comparator
 
 * ------------------------------ wire estimates (0.1 fF/um) ------------------

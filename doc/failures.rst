@@ -374,3 +374,13 @@ The start-up bench loaded the new DAC reference outputs with diodes of
 0.42 um fingers at L = 20 um, and the operating point failed at ss_cold with
 a singular matrix at their sources. That bin of the kit's model does not
 converge at ss. The loads now use 0.5 um fingers, as the DAC's cells do.
+
+6.8 Detector read 180 degrees off its axis (trim, tt)
+-----------------------------------------------------
+
+With the detector's OUT_P on the comparator's IN_P, a 16-code step up of the
+I DAC read +10.8 mV on the I axis with CHOP low and the mirror with CHOP
+high, so the chopped term, and with it CMP, went low for a code above its
+ideal value; the leak runs gave axis angles of 168 and 175 degrees and every
+search ended with TRIM_FAIL. The detector's outputs are now crossed into the
+comparator. The trim bench has not been run to its end with the crossing.
